@@ -1,0 +1,1 @@
+"""Dewkay modulator: loop design, measurements and kit access."""

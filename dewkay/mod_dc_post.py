@@ -1,0 +1,186 @@
+"""Bitstream mean, decision margin and window gate resistance of one mod_dc run."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+SLOT = 2.5e-9
+PATHS = 4
+SETTLE_START = 0.4e-6
+COUNT_START = 0.72e-6          # 32 settling cycles of 10 ns after 0.4 us
+COUNT_END = 2.64e-6            # 192 counted cycles
+CYCLES = 192
+BIAS_TOLERANCE = 5e-3          # V on the op-amp bias net between 0.4 us and the end
+LOGIC_BAND = (0.2, 0.8)        # a read between these fractions of vdd is garbled
+
+
+class ReadError(Exception):
+    """A record that is missing, short or unreadable."""
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise ReadError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(v) for v in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ReadError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ReadError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise ReadError(f"{path}: non-finite values")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def read_values(path):
+    """name = number lines."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, sep, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise ReadError(f"{path}: cannot read '{line}'") from None
+        if not sep or not math.isfinite(values[name.strip()]):
+            raise ReadError(f"{path}: cannot read '{line}'")
+    return values
+
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times where wave crosses level in one direction."""
+    above = wave > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window_middles(time, window, vdd, start, end):
+    """Middles of the high pulses of a window line that open within [start, end)."""
+    opens = crossings(time, window, vdd / 2, rising=True)
+    closes = crossings(time, window, vdd / 2, rising=False)
+    middles = []
+    for t in opens:
+        later = closes[closes > t]
+        if start <= t < end and len(later):
+            middles.append((t + later[0]) / 2)
+    return np.array(middles)
+
+
+def read_bits(time, bit, at, vdd):
+    """Logic values of a latched bit at the given instants; a mid-level read is an error."""
+    level = np.interp(at, time, bit) / vdd
+    garbled = (level > LOGIC_BAND[0]) & (level < LOGIC_BAND[1])
+    if np.any(garbled):
+        raise ReadError(f"{int(garbled.sum())} reads between logic levels")
+    return (level >= 0.5).astype(int)
+
+
+def error_pct_fs(bits, dcin):
+    """100*|2(m - (1 + x)/2)|, the bitstream mean error in % of full scale."""
+    if len(bits) == 0:
+        raise ReadError("no bits")
+    mean = float(np.mean(bits))
+    return 100 * abs(2 * (mean - (1 + dcin) / 2))
+
+
+def decision_margin(window_opens, decisions):
+    """Least time from the latest decision to its window opening (negative when late).
+
+    decisions is a list, one per opening, of the decision instants that belong to it;
+    an opening with none was never decided and counts as a full slot late.
+    """
+    margins = []
+    for opens, times in zip(window_opens, decisions):
+        margins.append(opens - max(times) if len(times) else -SLOT)
+    if not margins:
+        raise ReadError("no window openings")
+    return min(margins)
+
+
+def gate_resistance(far, sink, node, resistor):
+    """Gate plus driver resistance from the far end of a feedback resistor: R*(Vfar - Vsink)/(Vnode - Vfar).
+
+    Each argument except resistor is an array over windows; the largest value is returned.
+    """
+    far, sink, node = (np.asarray(v, dtype=float) for v in (far, sink, node))
+    current = node - far
+    usable = np.abs(current) > 1e-3
+    if not np.any(usable):
+        raise ReadError("no window with feedback current")
+    return float(np.max(resistor * (far[usable] - sink[usable]) / current[usable]))
+
+
+def analyse(table, values):
+    for key in ("vdd", "dcin", "rfb1_ohm", "ib_start", "ib_end", "vrefn", "vrefp"):
+        if key not in values:
+            raise ReadError(f"value {key} is missing")
+    needed = ["time", "s1", "vcm"] + [f"{name}{k}" for k in range(PATHS)
+                                      for name in ("w", "bit", "d", "far", "sap", "san")]
+    for name in needed:
+        if name not in table:
+            raise ReadError(f"column {name} is missing")
+    if abs(values["ib_start"] - values["ib_end"]) > BIAS_TOLERANCE:
+        raise ReadError(f"bias not settled by 0.4 us: {values['ib_start']:.4f} V against {values['ib_end']:.4f} V")
+    time, vdd = table["time"], values["vdd"]
+    if time[0] > SETTLE_START or time[-1] < COUNT_END - SLOT:
+        raise ReadError("record does not cover the counted cycles")
+
+    bits, margins_at, decisions, gate = [], [], [], []
+    for k in range(PATHS):
+        middles = window_middles(time, table[f"w{k}"], vdd, COUNT_START, COUNT_END)
+        if len(middles) != CYCLES:
+            raise ReadError(f"path {k}: {len(middles)} windows counted, not {CYCLES}")
+        path_bits = read_bits(time, table[f"bit{k}"], middles, vdd)
+        bits.append(path_bits)
+
+        opens = crossings(time, table[f"w{k}"], vdd / 2, rising=True)
+        opens = opens[(opens >= COUNT_START) & (opens < COUNT_END)]
+        strongarm = crossings(time, np.abs(table[f"sap{k}"] - table[f"san{k}"]), vdd / 2, rising=True)
+        driver = np.concatenate([crossings(time, table[f"d{k}"], vdd / 2, rising=r) for r in (True, False)])
+        for t in opens:
+            near = [x for x in np.concatenate([strongarm, driver]) if t - SLOT / 2 <= x < t + SLOT / 2]
+            margins_at.append(t)
+            decisions.append(near)
+
+        far = np.interp(middles, time, table[f"far{k}"])
+        node = np.interp(middles, time, table["s1"])
+        sink = np.where(path_bits == 1, values["vrefn"], values["vrefp"])
+        gate.append(gate_resistance(far, sink, node, values["rfb1_ohm"]))
+
+    all_bits = np.concatenate(bits)
+    s1_offset = np.mean(table["s1"][time >= COUNT_START] - table["vcm"][time >= COUNT_START])
+    return dict(err_pct_fs=error_pct_fs(all_bits, values["dcin"]),
+                bit_mean=float(np.mean(all_bits)),
+                decision_margin_ns=1e9 * decision_margin(margins_at, decisions),
+                gate_ohm=max(gate),
+                s1_offset_mv=1e3 * s1_offset)
+
+
+def main(folder=None):
+    folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = analyse(read_table(folder / "mod_dc.txt"), read_values(folder / "mod_dc.values"))
+    except ReadError as error:
+        print(f"mod_dc post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
