@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# op-amp gain and unity gain from int1_ac and int2_ac at tt (schematic)
+OPAMPS := --gain 427 116 --ugb 365 304
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables loop demo test pytest signoff clean
@@ -10,7 +12,7 @@ tables:
 
 loop:
 	mkdir -p build
-	$(PYTHON) -m dewkay.loop | tee build/loop.txt
+	$(PYTHON) -m dewkay.loop $(OPAMPS) | tee build/loop.txt
 
 # modulator at typical on a DC input and a short tone, with a plot
 demo:

@@ -25,7 +25,7 @@ def header(corner):
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
-        ".options reltol=1e-4 method=gear",
+        ".options reltol=1e-3 method=gear",
         "",
     ])
 

@@ -239,11 +239,11 @@ def corners(circuit, vr=0.54):
     return {scale: check(dataclasses.replace(circuit, rc_scale=scale, vr=vr)) for scale in RC_SCALES}
 
 
-def choose(peaks=(2.5, 2.625, 2.75, 2.875, 3.0), vr=0.54):
+def choose(circuit=None, peaks=(2.5, 2.625, 2.75, 2.875, 3.0), vr=0.54):
     """The peak gain whose worst in-band noise over RC is lowest with both swings in range."""
     best = None
     for peak in peaks:
-        result = design(peak)
+        result = design(peak, circuit)
         checks = corners(result["chosen"], vr)
         swing = max(max(c["swing1_v"], c["swing2_v"]) for c in checks.values())
         worst = max(c["noise_dbfs"] for c in checks.values())
@@ -258,8 +258,14 @@ def choose(peaks=(2.5, 2.625, 2.75, 2.875, 3.0), vr=0.54):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--vr", type=float, default=0.54, help="Vr for the swing check (1.08 V supply)")
+    parser.add_argument("--gain", type=float, nargs=2, default=(1000.0, 1000.0), metavar=("OTA1", "OTA2"),
+                        help="op-amp DC gains (V/V)")
+    parser.add_argument("--ugb", type=float, nargs=2, default=(500.0, 1000.0), metavar=("OTA1", "OTA2"),
+                        help="op-amp unity-gain frequencies (MHz)")
     args = parser.parse_args()
-    result = choose(vr=args.vr)
+    circuit = Circuit(gain1=args.gain[0], gain2=args.gain[1], gbw1=args.ugb[0] * 1e6, gbw2=args.ugb[1] * 1e6)
+    print(f"op-amps: gain {args.gain[0]:.0f} and {args.gain[1]:.0f}, unity gain {args.ugb[0]:.0f} and {args.ugb[1]:.0f} MHz")
+    result = choose(circuit, vr=args.vr)
     chosen = result["chosen"]
     a, b, c = result["a"], result["b"], result["c"]
     print(f"NTF peak gain {result['peak']}: D = 1 {result['den'][1]:+.4f} z^-1 {result['den'][2]:+.4f} z^-2")
@@ -268,7 +274,7 @@ def main():
     print(f"ideal integrators: Rfb2 = {result['ideal'].rfb2 / 1e3:.1f} kohm, Rz = {result['ideal'].rz / 1e3:.2f} kohm")
     print(f"with op-amps: Rfb2 = {chosen.rfb2 / 1e3:.1f} kohm, Rz = {chosen.rz / 1e3:.2f} kohm "
           f"(worst pulse-response error {100 * result['residual']:.2f}%)")
-    reference = corners(design(None)["chosen"], args.vr)
+    reference = corners(design(None, circuit)["chosen"], args.vr)
     print("| RC scale | noise dBFS | OUT1 swing mV | OUT2 swing mV | (1-z^-1)^2 noise dBFS |")
     print("|---|---|---|---|---|")
     for scale, got in result["checks"].items():

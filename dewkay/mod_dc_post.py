@@ -11,7 +11,7 @@ SLOT = 2.5e-9
 PATHS = 4
 SETTLE_START = 0.4e-6
 COUNT_START = 0.72e-6          # 32 settling cycles of 10 ns after 0.4 us
-COUNT_END = 2.64e-6            # 192 counted cycles
+COUNT_END = 2.64e-6            # 192 counted cycles; the record runs one cycle longer so that the last windows close
 CYCLES = 192
 BIAS_TOLERANCE = 5e-3          # V on the op-amp bias net between 0.4 us and the end
 LOGIC_BAND = (0.2, 0.8)        # a read between these fractions of vdd is garbled
@@ -151,8 +151,10 @@ def analyse(table, values):
         opens = opens[(opens >= COUNT_START) & (opens < COUNT_END)]
         strongarm = crossings(time, np.abs(table[f"sap{k}"] - table[f"san{k}"]), vdd / 2, rising=True)
         driver = np.concatenate([crossings(time, table[f"d{k}"], vdd / 2, rising=r) for r in (True, False)])
+        # Comparator k evaluates from its clock edge, about half a slot before the window, for 5 ns,
+        # so a decision for this window lies within two slots before and one after the opening.
         for t in opens:
-            near = [x for x in np.concatenate([strongarm, driver]) if t - SLOT / 2 <= x < t + SLOT / 2]
+            near = [x for x in np.concatenate([strongarm, driver]) if t - 2 * SLOT <= x < t + SLOT]
             margins_at.append(t)
             decisions.append(near)
 

@@ -1,4 +1,4 @@
-"""gm/ID and delay tables of the kit's sg13_lv devices at the design corners."""
+"""gm/ID and delay tables of the kit's sg13_lv devices and the project's flip-flop at the design corners."""
 
 import argparse
 import pathlib
@@ -99,6 +99,33 @@ def inverter_delay(corner, folder):
     return values
 
 
+def flipflop_delay(corner, folder):
+    """Clock to Q and QB of the project's dff into 30 fF, rising and falling data."""
+    cell = pathlib.Path(__file__).resolve().parent.parent / "cells" / "dff.spice"
+    lines = ["* dff clock to output", kit.header(corner), f".include {cell}",
+             "vdd vdd 0 {vdd}",
+             "vck ck 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)",
+             "vd d 0 pulse(0 {vdd} 0.2n 50p 50p 4.95n 10n)",
+             "x1 vdd 0 ck d q qb dff",
+             "cq q 0 30f", "cqb qb 0 30f",
+             ".tran 1p 12n",
+             ".meas tran q_rise_ps trig v(ck) val='vdd/2' rise=1 targ v(q) val='vdd/2' rise=1",
+             ".meas tran qb_fall_ps trig v(ck) val='vdd/2' rise=1 targ v(qb) val='vdd/2' fall=1",
+             ".meas tran q_fall_ps trig v(ck) val='vdd/2' rise=2 targ v(q) val='vdd/2' fall=1",
+             ".meas tran qb_rise_ps trig v(ck) val='vdd/2' rise=2 targ v(qb) val='vdd/2' rise=1",
+             ".end", ""]
+    log = kit.run(folder, "\n".join(lines))
+    keys = ("q_rise_ps", "qb_fall_ps", "q_fall_ps", "qb_rise_ps")
+    values = {}
+    for line in log.splitlines():
+        for key in keys:
+            if line.strip().startswith(key) and "=" in line:
+                values[key] = float(line.split("=")[1].split()[0]) * 1e12
+    if len(values) != len(keys):
+        raise RuntimeError(f"flip-flop delay not measured at {corner}")
+    return values
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc/sizing")
@@ -116,6 +143,11 @@ def main():
     for corner in kit.CORNERS:
         d = inverter_delay(corner, f"{args.work}/inverter_{corner}")
         text += f"| {corner} | {d['fall_ps']:.1f} | {d['rise_ps']:.1f} |\n"
+    text += "\n| corner | dff CK to Q rise ps | CK to QB fall ps | CK to Q fall ps | CK to QB rise ps |\n"
+    text += "|---|---|---|---|---|\n"
+    for corner in kit.CORNERS:
+        d = flipflop_delay(corner, f"{args.work}/dff_{corner}")
+        text += f"| {corner} | " + " | ".join(f"{d[k]:.1f}" for k in ("q_rise_ps", "qb_fall_ps", "q_fall_ps", "qb_rise_ps")) + " |\n"
     (out / "delay.md").write_text(text)
 
 

@@ -124,3 +124,9 @@ def test_main_fails_on_missing_or_garbled_files(tmp_path, capsys):
     (tmp_path / "mod_dc.values").write_text("vdd = \n")
     assert post.main(tmp_path) == 1
     assert "mod_dc post" in capsys.readouterr().err
+
+
+def test_decision_more_than_half_a_slot_early_is_found():
+    # the comparator clock leads its window by about 1.4 ns at tt
+    table, values = frame_record(pattern_with_mean(0.5), late=-0.3e-9)
+    assert post.analyse(table, values)["decision_margin_ns"] == pytest.approx(1.55, abs=0.02)

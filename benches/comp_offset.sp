@@ -1,0 +1,49 @@
+Comparator input offset from a slow up and down ramp
+
+.param span=25m ramp=1u
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vlcm lcm 0 {vdd/2}
+
+* CLOCK
+vck cks 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+rck cks ck 50
+
+* DIFFERENTIAL RAMP
+* The ramp moves 0.5 mV per clock cycle, which sets the resolution of each flip point.
+vinp inps 0 pwl(0 {vdd/2-span/2} 5n {vdd/2-span/2} {5n+ramp} {vdd/2+span/2} {5n+2*ramp} {vdd/2-span/2})
+rinp inps inp 50
+vinn inns 0 pwl(0 {vdd/2+span/2} 5n {vdd/2+span/2} {5n+ramp} {vdd/2-span/2} {5n+2*ramp} {vdd/2+span/2})
+rinn inns inn 50
+
+* DEVICE UNDER TEST
+xdut vdd 0 ck inp inn q qb comparator
+
+* LOAD ON Q
+xwq q 0 cparasitic c=5f
+xffn ffo q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06
+xffp ffo q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=5.8e-13 ad=5.8e-13 ps=4.58e-06 pd=4.58e-06
+xdrvd vdd 0 0 q d refdrv
+xjd d 0 cparasitic c=8f
+xrd d lcm 0 rppd w=1e-6 l=76e-6 b=0
+
+* LOAD ON QB
+xwqb qb 0 cparasitic c=5f
+xdrve vdd 0 0 qb e refdrv
+xje e 0 cparasitic c=8f
+xre e lcm 0 rppd w=1e-6 l=450e-6 b=0
+
+.save v(q) v(inp) v(inn)
+.tran 10p {2*ramp+15n}
+
+* FLIP POINTS
+.meas tran up_p find v(inp) when v(q)='vdd/2' rise=1 td=5n
+.meas tran up_n find v(inn) when v(q)='vdd/2' rise=1 td=5n
+.meas tran down_p find v(inp) when v(q)='vdd/2' fall=1 td={5n+ramp}
+.meas tran down_n find v(inn) when v(q)='vdd/2' fall=1 td={5n+ramp}
+.meas tran flip_up_mv param='(up_p-up_n)*1e3'
+.meas tran flip_down_mv param='(down_p-down_n)*1e3'
+.meas tran offset_mv param='(flip_up_mv+flip_down_mv)/2'
+
+.end

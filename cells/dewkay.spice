@@ -1,0 +1,38 @@
+.subckt dewkay VDD VSS VREFP VREFN VCM VIN CLK BIT0 BIT1 BIT2 BIT3 DCLK
+
+* BIAS AND CLOCKS
+xbias VDD VSS IB1 IB2 bias
+xclock VDD VSS CLK W0 W1 W2 W3 WB0 WB1 WB2 WB3 C0 C1 C2 C3 DCLK clkgen
+
+* LOOP FILTER
+xint1 VDD VSS IB1 VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 int1
+xint2 VDD VSS IB2 VCM OUT1 S2 OUT2 E0 E1 E2 E3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 int2
+xwout1 OUT1 VSS cparasitic c=10f
+xwout2 OUT2 VSS cparasitic c=15f
+
+* COMPARATORS
+xcmp0 VDD VSS C0 OUT2 VCM BIT0 QB0 comparator
+xcmp1 VDD VSS C1 OUT2 VCM BIT1 QB1 comparator
+xcmp2 VDD VSS C2 OUT2 VCM BIT2 QB2 comparator
+xcmp3 VDD VSS C3 OUT2 VCM BIT3 QB3 comparator
+
+* REFERENCE DRIVERS
+xdrive0 VREFP VREFN VSS BIT0 D0 refdrv
+xdrive1 VREFP VREFN VSS BIT1 D1 refdrv
+xdrive2 VREFP VREFN VSS BIT2 D2 refdrv
+xdrive3 VREFP VREFN VSS BIT3 D3 refdrv
+xinner0 VREFP VREFN VSS QB0 E0 refdrv
+xinner1 VREFP VREFN VSS QB1 E1 refdrv
+xinner2 VREFP VREFN VSS QB2 E2 refdrv
+xinner3 VREFP VREFN VSS QB3 E3 refdrv
+
+* FEEDBACK WIRES
+xwd0 D0 VSS cparasitic c=8f
+xwd1 D1 VSS cparasitic c=8f
+xwd2 D2 VSS cparasitic c=8f
+xwd3 D3 VSS cparasitic c=8f
+xwe0 E0 VSS cparasitic c=8f
+xwe1 E1 VSS cparasitic c=8f
+xwe2 E2 VSS cparasitic c=8f
+xwe3 E3 VSS cparasitic c=8f
+.ends dewkay

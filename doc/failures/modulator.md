@@ -1,0 +1,15 @@
+# Modulator
+
+## DC error of 2.3% FS at zero input
+
+The first whole-modulator runs at tt (mod_dc, schematic, reltol 1e-4 and 1e-3) gave a bitstream mean of 0.5117 at zero input, 0.7461 at +0.5 FS and 0.2747 at -0.5 FS. That is an offset of +2.3% FS and a feedback charge 6.1% above Vr*Ts/Rfb1, so -0.5 FS read 4.9% FS off.
+
+- Cause: the far end F of each Rfb1 is left at a rail when its window closes and must return to VCM through the return gate, which sits at mid-rail with little gate drive (2u/4u at L = 0.5, 5.7 kohm at ss_cold). About a fifth of the charge on F then flows into S1 after the window. From the saved waveforms, the charge after a window was -3.3 fC after a one and +7.7 fC after a zero, against 72 fC inside the window. The return PMOS was weaker than the NMOS, so F came back from VDD more slowly than from ground, and the driver gate (12u NMOS against 40u PMOS) put more charge on F at turn-off from its PMOS side. Both favour a positive offset.
+- Fix: the driver gate is 16u NMOS with 30u PMOS, and the return gate is 4u NMOS with 16u PMOS at L = 0.5. In a short scratch bench of int1 alone (tt, fixed bit pattern, 150 ps window edges) the offset fell from 1.55% to 0.51% FS.
+
+## Run time of mod_dc
+
+The first mod_dc run at tt took 49.9 minutes of one thread for its 2.64 us record with about 620 transistors, against a budget of 10 minutes.
+
+- Cause: the clock generator held 424 transistors, and the record needs about 90,000 time points at 10 ms each.
+- Fix: the clock generator was reduced to 202 transistors, and the sign-off runs use reltol = 1e-3 with gear integration. At zero input the bitstream mean was 0.5117 at both reltol 1e-4 and 1e-3. Note that int2 also changed between those two runs (C2, Rfb2, Rz and the ota2 Miller capacitor), so the comparison is not of the tolerance alone.
