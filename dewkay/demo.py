@@ -43,7 +43,7 @@ def plot(table, vdd, path):
     times, bits = bitstream(table, vdd)
     figure, axes = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
     axes[0].plot(time_us, table["vin"] - table["vcm"], label="VIN - VCM")
-    window = 16
+    window = 32
     mean = np.convolve(2 * bits - 1, np.ones(window) / window, mode="same") * vdd / 4
     axes[0].plot(times * 1e6, mean, label=f"bitstream, {window}-bit mean x FS")
     axes[0].set_ylabel("V")

@@ -31,7 +31,8 @@ test that covers it. Status is as of the first transistor-level modulator.
      - clkgen uses four identical window flip-flops that load the decoded state, with equal loads
        on every phase line.
      - clkgen_windows prints the four widths and their spread, held to 2 ps at every corner by
-       the project's row window_spread. The model, which would take the widths, is not built.
+       the project's row window_spread (0.02 ps worst). The model, which would take the widths, is
+       not built.
    * - 3
      - OTA2 at 300 MHz delivers only 78% of the Rz step half a slot after the edge, and both
        integrators lose gain.
@@ -58,26 +59,29 @@ test that covers it. Status is as of the first transistor-level modulator.
      - moderate
      - OTA1 aims at 60 dB and reaches about 52 dB at tt. Its systematic offset is trimmed by the
        output sink to under 0.1 mV at tt.
-     - dc_typical on mod_dc, which also prints s1_offset_mv.
+     - dc_typical on mod_dc (0.52% FS worst at tt), which also prints s1_offset_mv (-0.24 to
+       +0.03 mV at tt).
    * - 7
      - A dummy gate in series with Rin adds a 1.95% FS gain error at ss_cold.
      - serious
-     - No dummy gate. The driver gate of int1 is 12 um NMOS with 40 um PMOS, about 62 ohm at
-       ss_cold at either rail.
+     - No dummy gate. The driver gate of int1 is 16 um NMOS with 30 um PMOS, balanced for its
+       turn-off charge. With the reference driver it measures 95 ohm at tt, 119 ohm at ss_cold and
+       80 ohm at ff_hot in mod_dc, so ss_cold is over the 100 ohm aim.
      - mod_dc prints gate_ohm, the gate plus driver resistance seen from the far end of Rfb1, at
-       every corner.
+       every corner. The ss_cold excess is open together with the dc_every_corner miss.
    * - 8
      - A comparator that is stuck or late inside the loop moves the DC rows by at most one count.
      - serious
      - mod_dc prints the latest decision against its window opening.
-     - The project's row decision_margin, at least 0 ns at every corner and DC level.
-       model_agreement is not built yet.
+     - The project's row decision_margin, at least 0 ns at every corner and DC level (0.29 ns
+       worst, at ss_cold). model_agreement is not built yet.
    * - 9
      - A bias that settles after the record starts passes a loose start-up row.
      - moderate
      - bias_startup is held to 300 ns. The mod_dc post script fails the run when the op-amp bias
        net moves by more than 5 mV between 0.4 us and the end.
-     - bias_startup at every corner, and tests/test_mod_dc_post.py with an unsettled bias.
+     - bias_startup at every corner (9.75 ns worst, at tt), and tests/test_mod_dc_post.py with an
+       unsettled bias.
    * - 10
      - A 1 kohm VCM source moves VCM by 6 mV at x = 0.5, a 3.4% FS error.
      - moderate
@@ -99,6 +103,7 @@ test that covers it. Status is as of the first transistor-level modulator.
      - int2_ac also computes the return ratio A times beta at S2 with Rz, C2, every resistor,
        gate and comparator load connected, and int2_pm takes the lower margin. With C2 at 0.5 pF
        the return ratio gave 52 degrees at tt against 70 for A, so the Miller capacitor of OTA2
-       went from 0.1 to 0.15 pF (about 60 degrees).
+       went from 0.1 to 0.15 pF. The sign-off run gave 60.9, 60.0 and 63.5 degrees at tt,
+       ss_cold and ff_hot.
      - int2_pm and the project's row int2_loop_pm (pm_loop_deg) at every corner. int1_ac uses the
        same lower-of-two rule.

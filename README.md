@@ -32,7 +32,39 @@ Every block is a hand-written ngspice subcircuit in cells/, sized from the gm/ID
 
 ## Results
 
-FIGURES
+All figures below come from one `signoff run signoff/dewkay.toml` on the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Nothing here is from an extracted layout or from the model, which are not built yet.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.52, 0.26, 0.26 | 2.34, 1.30, 0.52 | 1.30, 0.52, 0.52 | missed at ss_cold, pending |
+| DC error at typical (% FS), mod_dc | at most 1 | 0.52 worst | | | met |
+| power (mW), mod_dc | at most 6 | 2.28 to 2.33 | 1.22 to 1.27 | 4.27 to 4.28 | met (row at tt) |
+| int1 op-amp DC gain (dB), int1_ac | at least 40 | 52.6 | 53.6 | 49.6 | met |
+| int1 op-amp unity gain (MHz), int1_ac | at least 300 | 365 | 342 | 336 | met |
+| int1 phase margin (deg), int1_ac | at least 55 | 60.5 | 64.8 | 58.2 | met |
+| int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | 60.9 | 60.0 | 63.5 | met |
+| bias settling after the supply ramp (ns), bias_startup | at most 300 | 9.8 | 6.3 | 0 | met |
+| comparator decision at 5 mV (ns), comp_delay | at most 0.8 | | 0.648 | | met (row at ss_cold) |
+| comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.88 | | | met |
+| window width spread (ps), clkgen_windows, own row | at most 2 | 0.02 | 0.02 | 0.01 | met |
+| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.84 | 0.29 | 1.04 | met |
+| int2 return-ratio phase margin (deg), int2_ac, own row | at least 55 | 60.9 | 60.0 | 63.5 | met |
+
+Other figures of the same run:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| window gate plus driver (ohm), mod_dc | 95 | 119 | 80 |
+| S1 minus VCM, mean (mV), mod_dc | -0.24 to 0.03 | -0.71 to -0.38 | 0.64 to 1.03 |
+| window width (ps), clkgen_windows | 2551 | 2589 | 2528 |
+| comparator clock lead on its window (ps), clkgen_windows | 1421 | 1546 | 1372 |
+| op-amp bias current (uA), bias_startup | 21.2 | 12.2 | 36.4 |
+| int2 op-amp unity gain (MHz), int2_ac | 304 | 289 | 301 |
+| tail VDS - VDsat of ota1, ota2 (mV) | 144, 143 | 49, 44 | 243, 247 |
+
+One mod_dc run (2.65 us) took about 15 minutes of one thread at tt with three runs side by side. The whole sign-off run took 30 minutes on eight cores.
+
+The model rows (SNDR, agreement), the decimator rows and the planted faults are not built yet and stand in signoff/pending.
 
 ## Tools
 

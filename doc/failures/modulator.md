@@ -5,7 +5,14 @@
 The first whole-modulator runs at tt (mod_dc, schematic, reltol 1e-4 and 1e-3) gave a bitstream mean of 0.5117 at zero input, 0.7461 at +0.5 FS and 0.2747 at -0.5 FS. That is an offset of +2.3% FS and a feedback charge 6.1% above Vr*Ts/Rfb1, so -0.5 FS read 4.9% FS off.
 
 - Cause: the far end F of each Rfb1 is left at a rail when its window closes and must return to VCM through the return gate, which sits at mid-rail with little gate drive (2u/4u at L = 0.5, 5.7 kohm at ss_cold). About a fifth of the charge on F then flows into S1 after the window. From the saved waveforms, the charge after a window was -3.3 fC after a one and +7.7 fC after a zero, against 72 fC inside the window. The return PMOS was weaker than the NMOS, so F came back from VDD more slowly than from ground, and the driver gate (12u NMOS against 40u PMOS) put more charge on F at turn-off from its PMOS side. Both favour a positive offset.
-- Fix: the driver gate is 16u NMOS with 30u PMOS, and the return gate is 4u NMOS with 16u PMOS at L = 0.5. In a short scratch bench of int1 alone (tt, fixed bit pattern, 150 ps window edges) the offset fell from 1.55% to 0.51% FS.
+- Fix: the driver gate is 16u NMOS with 30u PMOS, and the return gate is 4u NMOS with 16u PMOS at L = 0.5. In a short scratch bench of int1 alone (tt, fixed bit pattern, 150 ps window edges) the offset fell from 1.55% to 0.51% FS. With these gates and the lighter clock generator, mod_dc at tt gave means of 0.2578, 0.5026 and 0.7422, an offset of about 0.5% FS and a feedback charge 3.2% above Vr*Ts/Rfb1.
+
+## Feedback charge per window above Vr*Ts/Rfb1
+
+The windows of the lighter clock generator are 2551 ps wide at tt (2589 ps at ss_cold, 2528 ps at ff_hot), against a slot of 2500 ps, and F still returns from the rail over a few hundred picoseconds. Together they put 3.2% more charge into S1 per window than Vr*Ts/Rfb1 at tt, which read 1.56% FS off at +/-0.5 FS.
+
+- Fix for the first cut: each Rfb1 is two 10.32 kohm units (l = 79.6 um) instead of two 10 kohm units, so that full scale is VDD/4 at tt. The signoff run on the schematic then gave 0.52, 0.26 and 0.26% FS at -0.5, 0 and +0.5 FS at tt.
+- Open: the width error comes from unequal rise and fall delays of the window flip-flop and belongs in the clock generator, where a common error of 10 ps was planned. At ss_cold the windows are 38 ps wider than at tt, the VCM return is weaker and the gate plus driver is 119 ohm, so ss_cold reads 2.34% FS at -0.5 FS against the 2% row.
 
 ## Run time of mod_dc
 
