@@ -64,11 +64,15 @@ Other figures of the same run:
 
 One mod_dc run (2.65 us) took about 15 minutes of one thread at tt with three runs side by side. The whole sign-off run took 30 minutes on eight cores.
 
+![Modulator at tt on a 1.5625 MHz tone](doc/plots/modulator_tone.png)
+
+The plot comes from `make demo` (schematic, tt): the 32-bit running mean of the bitstream follows a tone of half of full scale, and both integrator outputs stay within 0.2 V of VCM. The same run read 0.26% FS at +0.25 FS DC and 2.31 mW.
+
 The model rows (SNDR, agreement), the decimator rows and the planted faults are not built yet and stand in signoff/pending.
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with the packages in requirements.txt, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with the packages in requirements.txt, and the sign-off command `signoff`. ngspice, the kit and `signoff` are part of the machine and are not installed by .ci/run, which stops when one of them is missing. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
 
 ## Commands
 
