@@ -67,3 +67,8 @@ We measured the gates at 1 uA with the window open, for a driver end at 0 V and 
 - Cause: at 1.08 V the starting int1 driver gate alone exceeded the 100 ohm allowed for gate plus driver. At VCM = 0.54 V both return devices at L = 0.13 um sit at threshold (vth 0.49 V and 0.52 V).
 - Fix: the int1 driver gate is now N 12u / P 40u, which leaves 37 ohm for the reference driver. The return gates use L = 0.5 um, where the reverse short-channel effect lowers vth by about 0.15 V.
 - Note that the W and WB lines now carry larger gates than the clock generator was sized for.
+
+## Later changes from the whole modulator
+
+- The int1 gates changed again once mod_dc showed an offset from the charge left on the far end of Rfb1: the driver gate is N 16u / P 30u and the return gate N 4u / P 16u at L = 0.5 (see the modulator notes). mod_dc reads 95 ohm for gate plus driver at tt and 119 ohm at ss_cold.
+- loop.py moved C2 to 0.5 pF and, with the measured op-amps, Rfb2 to 129.7 kohm and Rz to 5.52 kohm. With the ota2 Miller capacitor at 0.1 pF the return ratio at S2 then gave 52 deg at tt (A alone 70 deg). The capacitor is now 0.15 pF, which gives 60.0 to 63.5 deg over the corners, and ota2 crosses unity at 289 to 304 MHz.
