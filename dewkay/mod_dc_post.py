@@ -150,11 +150,12 @@ def analyse(table, values):
         opens = crossings(time, table[f"w{k}"], vdd / 2, rising=True)
         opens = opens[(opens >= COUNT_START) & (opens < COUNT_END)]
         strongarm = crossings(time, np.abs(table[f"sap{k}"] - table[f"san{k}"]), vdd / 2, rising=True)
-        driver = np.concatenate([crossings(time, table[f"d{k}"], vdd / 2, rising=r) for r in (True, False)])
+        driver = [crossings(time, table[f"d{k}"], vdd / 2, rising=r) for r in (True, False)]
+        events = np.concatenate([strongarm, *driver])
         # Comparator k evaluates from its clock edge, about half a slot before the window, for 5 ns,
         # so a decision for this window lies within two slots before and one after the opening.
         for t in opens:
-            near = [x for x in np.concatenate([strongarm, driver]) if t - 2 * SLOT <= x < t + SLOT]
+            near = events[(events >= t - 2 * SLOT) & (events < t + SLOT)]
             margins_at.append(t)
             decisions.append(near)
 
