@@ -108,11 +108,12 @@ def flipflop_delay(corner, folder):
              "vd d 0 pulse(0 {vdd} 0.2n 50p 50p 4.95n 10n)",
              "x1 vdd 0 ck d q qb dff",
              "cq q 0 30f", "cqb qb 0 30f",
-             ".tran 1p 12n",
-             ".meas tran q_rise_ps trig v(ck) val='vdd/2' rise=1 targ v(q) val='vdd/2' rise=1",
-             ".meas tran qb_fall_ps trig v(ck) val='vdd/2' rise=1 targ v(qb) val='vdd/2' fall=1",
-             ".meas tran q_fall_ps trig v(ck) val='vdd/2' rise=2 targ v(q) val='vdd/2' fall=1",
-             ".meas tran qb_rise_ps trig v(ck) val='vdd/2' rise=2 targ v(qb) val='vdd/2' rise=1",
+             ".tran 1p 14n",
+             # the power-up state is unknown, so the edges at 6 ns (D low) and 11 ns (D high) are timed
+             ".meas tran q_fall_ps trig v(ck) val='vdd/2' rise=2 targ v(q) val='vdd/2' fall=1 td=5n",
+             ".meas tran qb_rise_ps trig v(ck) val='vdd/2' rise=2 targ v(qb) val='vdd/2' rise=1 td=5n",
+             ".meas tran q_rise_ps trig v(ck) val='vdd/2' rise=3 targ v(q) val='vdd/2' rise=1 td=10n",
+             ".meas tran qb_fall_ps trig v(ck) val='vdd/2' rise=3 targ v(qb) val='vdd/2' fall=1 td=10n",
              ".end", ""]
     log = kit.run(folder, "\n".join(lines))
     keys = ("q_rise_ps", "qb_fall_ps", "q_fall_ps", "qb_rise_ps")
@@ -121,8 +122,8 @@ def flipflop_delay(corner, folder):
         for key in keys:
             if line.strip().startswith(key) and "=" in line:
                 values[key] = float(line.split("=")[1].split()[0]) * 1e12
-    if len(values) != len(keys):
-        raise RuntimeError(f"flip-flop delay not measured at {corner}")
+    if len(values) != len(keys) or not all(0 < v < 1000 for v in values.values()):
+        raise RuntimeError(f"flip-flop delay not measured at {corner}: {values}")
     return values
 
 

@@ -12,7 +12,7 @@ The first whole-modulator runs at tt (mod_dc, schematic, reltol 1e-4 and 1e-3) g
 The windows of the lighter clock generator are 2551 ps wide at tt (2589 ps at ss_cold, 2528 ps at ff_hot), against a slot of 2500 ps, and F still returns from the rail over a few hundred picoseconds. Together they put 3.2% more charge into S1 per window than Vr*Ts/Rfb1 at tt, which read 1.56% FS off at +/-0.5 FS.
 
 - Fix for the first cut: each Rfb1 is two 10.32 kohm units (l = 79.6 um) instead of two 10 kohm units, so that full scale is VDD/4 at tt. The signoff run on the schematic then gave 0.52, 0.26 and 0.26% FS at -0.5, 0 and +0.5 FS at tt.
-- Open: the width error comes from unequal rise and fall delays of the window flip-flop and belongs in the clock generator, where a common error of 10 ps was planned. At ss_cold the windows are 38 ps wider than at tt, the VCM return is weaker and the gate plus driver is 119 ohm, so ss_cold reads 2.34% FS at -0.5 FS against the 2% row.
+- Open: the width error comes from unequal rise and fall delays of the window flip-flop (clock to Q rise 200 ps and fall 252 ps at tt, 324 and 413 ps at ss_cold, in the delay table of doc/sizing) and belongs in the clock generator, where a common error of 10 ps was planned. At ss_cold the windows are 38 ps wider than at tt, the VCM return is weaker and the gate plus driver is 119 ohm, so ss_cold reads 2.34% FS at -0.5 FS against the 2% row.
 
 ## Run time of mod_dc
 
