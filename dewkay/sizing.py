@@ -72,6 +72,16 @@ def table(kind, corner, rows):
     return "\n".join(out) + "\n"
 
 
+def measures_ps(log, keys):
+    """Measure results in seconds from an ngspice log, in ps; a measure not found is left out."""
+    values = {}
+    for line in log.splitlines():
+        for key in keys:
+            if line.strip().startswith(key) and "=" in line:
+                values[key] = float(line.split("=")[1].split()[0]) * 1e12
+    return values
+
+
 def inverter_delay(corner, folder):
     """Fan-out-of-4 delay of a minimum-length inverter (Wn = 1 um, Wp = 2 um), rise and fall."""
     def inverter(name, a, y, scale):
@@ -88,12 +98,7 @@ def inverter_delay(corner, folder):
               ".meas tran fall_ps trig v(a) val='vdd/2' rise=1 targ v(b) val='vdd/2' fall=1",
               ".meas tran rise_ps trig v(a) val='vdd/2' fall=1 targ v(b) val='vdd/2' rise=1",
               ".end", ""]
-    log = kit.run(folder, "\n".join(lines))
-    values = {}
-    for line in log.splitlines():
-        for key in ("fall_ps", "rise_ps"):
-            if line.strip().startswith(key) and "=" in line:
-                values[key] = float(line.split("=")[1].split()[0]) * 1e12
+    values = measures_ps(kit.run(folder, "\n".join(lines)), ("fall_ps", "rise_ps"))
     if len(values) != 2:
         raise RuntimeError(f"inverter delay not measured at {corner}")
     return values
@@ -115,13 +120,8 @@ def flipflop_delay(corner, folder):
              ".meas tran q_rise_ps trig v(ck) val='vdd/2' rise=3 targ v(q) val='vdd/2' rise=1 td=10n",
              ".meas tran qb_fall_ps trig v(ck) val='vdd/2' rise=3 targ v(qb) val='vdd/2' fall=1 td=10n",
              ".end", ""]
-    log = kit.run(folder, "\n".join(lines))
     keys = ("q_rise_ps", "qb_fall_ps", "q_fall_ps", "qb_rise_ps")
-    values = {}
-    for line in log.splitlines():
-        for key in keys:
-            if line.strip().startswith(key) and "=" in line:
-                values[key] = float(line.split("=")[1].split()[0]) * 1e12
+    values = measures_ps(kit.run(folder, "\n".join(lines)), keys)
     if len(values) != len(keys) or not all(0 < v < 1000 for v in values.values()):
         raise RuntimeError(f"flip-flop delay not measured at {corner}: {values}")
     return values
