@@ -10,7 +10,7 @@ rcmp vcsrc vddc 0.5
 vclk clks 0 pulse(0 {vdd} 8.75n 50p 50p 1.2n 2.5n)
 rclk clks clk 50
 
-xdut vdd 0 clk w0 w1 w2 w3 wb0 wb1 wb2 wb3 c0 c1 c2 c3 dclk clkgen
+xdut vdd 0 clk w0 w1 w2 w3 wb0 wb1 wb2 wb3 c0 c1 c2 c3 dclk ch chb clkgen
 xwdclk dclk 0 cparasitic c=20f
 
 * WINDOW GATE LOADS

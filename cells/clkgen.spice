@@ -1,4 +1,4 @@
-.subckt clkgen VDD VSS CLK W0 W1 W2 W3 WB0 WB1 WB2 WB3 C0 C1 C2 C3 DCLK
+.subckt clkgen VDD VSS CLK W0 W1 W2 W3 WB0 WB1 WB2 WB3 C0 C1 C2 C3 DCLK CH CHB
 
 * CLOCK BUFFER
 xmpck1 ckn CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ light load on the 50 ohm source
@@ -58,6 +58,12 @@ xmpdk2 dki2 p2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u
 xmndk2 dki2 p2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmpdk3 dki3 p3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmndk3 dki3 p3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* CHOPPER DIVIDER, 25 MHZ
+* A two-stage Johnson counter on DCLK has all four of its states in one cycle, so it corrects itself
+* from any power-up state. Clocking it from DCLK keeps the phase lines equally loaded.
+xchopa VDD VSS DCLK chb2 CH CHB dff
+xchopb VDD VSS DCLK CH chq2 chb2 dff
 
 * HALF-SLOT LATCHES, OPEN WHILE CLK LOW
 * These gates sit on ckn and cki directly. Each latch holds a complementary pair, so its clock load does not change with state.

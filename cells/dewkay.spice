@@ -2,7 +2,7 @@
 
 * BIAS AND CLOCKS
 xbias VDD VSS IB1 IB2 bias
-xclock VDD VSS CLK W0 W1 W2 W3 WB0 WB1 WB2 WB3 C0 C1 C2 C3 DCLK clkgen
+xclock VDD VSS CLK W0 W1 W2 W3 WB0 WB1 WB2 WB3 C0 C1 C2 C3 DCLK CH CHB clkgen
 
 * LOOP FILTER
 xint1 VDD VSS IB1 VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 int1
