@@ -2,29 +2,11 @@
 
 .include ../cells/dewkay.spice
 
-* SUPPLIES
-vsupply VDD 0 pwl(0 0 50n {vdd})
-vrefp VREFP 0 pwl(0 0 50n {vdd})
-vrefn VREFN 0 0
+.include modulator.spice
 
-* VCM AND INPUT THROUGH 50 OHM
-vcmsource vcmsrc 0 pwl(0 0 50n {vdd/2})
-rcmsource vcmsrc VCM 50
+* INPUT THROUGH 50 OHM
 vinsource vinsrc 0 pwl(0 0 50n {vdd/2 + dcin*vdd/4})
 rinsource vinsrc VIN 50
-
-* CLOCK, 400 MHZ, 50 PS EDGES
-vclock clksrc 0 pulse(0 {vdd} 60n 50p 50p 1.2n 2.5n)
-rclock clksrc CLK 50
-
-xdut VDD 0 VREFP VREFN VCM VIN CLK BIT0 BIT1 BIT2 BIT3 DCLK dewkay
-
-* OUTPUT LOADS
-xwb0 BIT0 0 cparasitic c=5f
-xwb1 BIT1 0 cparasitic c=5f
-xwb2 BIT2 0 cparasitic c=5f
-xwb3 BIT3 0 cparasitic c=5f
-xwdclk DCLK 0 cparasitic c=10f
 
 * RFB1 REPLICA
 * Two units of the feedback resistor across a fixed 0.3 V give its value at this corner.
@@ -48,7 +30,7 @@ save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VRE
 + xdut.xint1.f0 xdut.xint1.f1 xdut.xint1.f2 xdut.xint1.f3
 + xdut.xcmp0.op xdut.xcmp0.on xdut.xcmp1.op xdut.xcmp1.on
 + xdut.xcmp2.op xdut.xcmp2.on xdut.xcmp3.op xdut.xcmp3.on
-tran 20p 2.65u 0.38u
+tran 20p 2.65u 0.38u 100p
 let vdd = v(vddref)[0]
 let dcin = v(dcinref)[0]
 

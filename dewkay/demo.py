@@ -16,9 +16,15 @@ CELLS = ("bias", "ota1", "ota2", "int1", "int2", "comparator", "refdrv", "dff", 
 def deck(bench, corner, params):
     """A bench with the corner header and the cell netlists, as the sign-off tool assembles it."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if not re.match(r"\.include\s", line, re.I)]
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"\.include\s+(\S+)", line, re.I)
+        if not include:
+            body.append(line)
+        elif not include.group(1).startswith("../cells/"):
+            body.extend((ROOT / "benches" / include.group(1)).read_text().splitlines())
     include = [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS]
-    extra = [f".param {name}={value}" for name, value in params.items()]
+    extra = [f".param {name}={value}" for name, value in {"rvcm": 50, **params}.items()]
     return "\n".join([lines[0], kit.header(corner), *extra, *include, *body, ""])
 
 
@@ -68,7 +74,7 @@ def main():
     parser.add_argument("--plot", default="build/demo/tone.png")
     args = parser.parse_args()
     work = pathlib.Path(args.work)
-    jobs = {"mod_dc": (work / "dc", {"dcin": args.dcin}), "mod_tone": (work / "tone", {})}
+    jobs = {"mod_dc": (work / "dc", {"dcin": args.dcin}), "mod_tone": (work / "tone", {"amplitude": 0.5, "ftone": 1.5625e6, "tstop": 1.68e-6})}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(kit.run, folder, deck(name, args.corner, params))
                    for name, (folder, params) in jobs.items()}
