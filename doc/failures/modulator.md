@@ -20,3 +20,12 @@ The first mod_dc run at tt took 49.9 minutes of one thread for its 2.64 us recor
 
 - Cause: the clock generator held 424 transistors, and the record needs about 90,000 time points at 10 ms each.
 - Fix: the clock generator was reduced to 202 transistors, and the sign-off runs use reltol = 1e-3 with gear integration. At zero input the bitstream mean was 0.5117 at both reltol 1e-4 and 1e-3. Note that int2 also changed between those two runs (C2, Rfb2, Rz and the ota2 Miller capacitor), so the comparison is not of the tolerance alone.
+
+## Run time of mod_dc, second pass
+
+With the largest step set to 100 ps (it had defaulted to the 20 ps output step), one mod_dc run at tt and +0.5 FS still took 14.5 minutes of one thread, with other runs beside it on the machine.
+
+- Cause: the step is set by the truncation error at the many clock and logic edges of every slot, not by the largest step. A 0.25 us piece of the record took 8963 time points with 1938 rejected, and 92% of the time went into loading the device models.
+- What was tried on that piece (tt, other runs beside it): KLU instead of the sparse solver saved 8% and a looser vntol and abstol nothing. trtol = 12, 20 and 40 gave 7172, 5979 and 4341 time points, and trapezoidal integration with trtol = 20 gave 4108.
+- Fix: the modulator records (mod_dc, mod_tone, mod_overload) keep gear integration with reltol = 1e-3 and set trtol = 40. The whole mod_dc run at tt and +0.5 FS then took 8.0 minutes of one thread with the machine loaded.
+- Check against reltol = 1e-4 (tt, +0.5 FS, the circuit of the first landing, trtol left at its default, 100 ps largest step): the bitstream mean was 0.75260 (0.52% FS) in 31.6 minutes, against 0.75000 (0.00% FS) for both reltol = 1e-3 runs with trtol = 7 and with trtol = 40. The three bit sequences part within the settling cycles, so only their means can be compared, and 2 counts of 768 is the size of the counting error itself.
