@@ -47,6 +47,17 @@ xwin1 VDD VSS cki d1 W1 WB1 dff
 xwin2 VDD VSS cki d2 W2 WB2 dff
 xwin3 VDD VSS cki d3 W3 WB3 dff
 
+* WINDOW ROUTES
+* Estimated wire from the clock generator to int1 and on to int2, the same on every line.
+xww0 W0 VSS cparasitic c=20f
+xww1 W1 VSS cparasitic c=20f
+xww2 W2 VSS cparasitic c=20f
+xww3 W3 VSS cparasitic c=20f
+xwwb0 WB0 VSS cparasitic c=20f
+xwwb1 WB1 VSS cparasitic c=20f
+xwwb2 WB2 VSS cparasitic c=20f
+xwwb3 WB3 VSS cparasitic c=20f
+
 * DCLK AND PHASE DUMMIES
 xmpdk0a dki0 p0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmndk0a dki0 p0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u

@@ -35,3 +35,43 @@ The first cut of the lighter clock generator used a 22-transistor flip-flop with
 ## Window edges slow at ss_cold
 
 With 10u/5u output inverters the worst window edge (WB falling) took 161 ps from 10 to 90% at ss_cold on the new replica loads (int1 and int2 gates, about 150 fF on WB). The outputs were widened to 14u/6u, and the master inverters and slave gates to 3u/1.5u and 1.5u so that the larger gates are still driven fast. The worst edge is now 143 ps at ss_cold.
+
+## Start-up testbench that could not fail
+
+With xms3's gate tied to VSS, bias_startup still settled in 263.75 ns at ss_cold against the 300 ns row. The testbench ramped the supply over 50 ns and nothing else, and the ramp couples enough charge into the core to start it without the start-up branch.
+
+- Fix: the testbench now also holds a second copy of the bias cell at full supply with nb at VSS and pb at VDD, and releases it at time zero. It prints both settling times (settle_ramp_ns, settle_held_ns) and the later one as settle_ns, and prints an Error line and no figure when the released copy stays near zero current, never settles, or settles to a current more than 2% from the ramped copy.
+- With the branch disabled (tests/faults/startup_gate.patch) the released copy stays at zero at tt and ss_cold and the testbench prints `Error: bias released from the zero state stays near zero current`. At ff_hot leakage starts the disabled core in 67.75 ns.
+- With the branch in place the core settles in 17.2, 18.5 and 16.4 ns at tt, ss_cold and ff_hot (the held copy is the later one at every corner), and in 16.2 ns at ff_hot with 1.08 V and 17.2 ns at ss_cold with 1.32 V. The start-up circuit was not changed. Once the core runs, su sits 0.19 V below nb at ss_cold, so xms3 stays off and IB1 and IB2 keep 21.2, 12.2 and 36.4 uA.
+
+## Held state lost under uic
+
+The first held copy set .ic on every node of the copy and ran the transient with uic. The kit's OSDI devices did not keep the given node voltages at the first time point (pb read 0.11 V instead of 1.08 V, nb -0.14 V), so the disabled core started by itself in 14 ns and the fault went unseen. The testbench now gives .ic for nb and pb only and runs without uic. The operating point is then solved with both nodes held, and the transient releases them.
+
+## Window loads that no longer existed
+
+clkgen_windows loaded the windows with gate sizes from an earlier int1 and int2. It now loads them with the int1 and int2 cells themselves, biased from the bias cell, with VCM and VIN through 50 ohm, D and E from refdrv cells and the four comparators on C0 to C3. Each comparator sees a 50 MHz square wave through 50 ohm, so every path carries a one and a zero in turn. The window lines also got 20 fF of estimated route each in clkgen.
+
+With the real loads the W edge of a path moves by about 1.2 ps between a one and a zero, because the gate capacitance of the driver gate depends on the voltage of its channel. The width spread now reads 0.11 to 0.77 ps instead of 0.02 ps, still inside the 2 ps row.
+
+## Window charge of a one and a zero
+
+clkgen_windows now integrates VCM minus F over one frame around every window of int1 and divides by the ideal level of that bit (VCM - VREFN for a one, VREFP - VCM for a zero). This is the charge that the path delivers into S1, expressed as a width. With the flip-flop as it is (14u/6u output inverters), the schematic gives these figures from `signoff sim signoff/dewkay.toml clkgen_windows`:
+
+| corner | W high (ps) | WB low (ps) | one (ps) | zero (ps) | one - zero (ps) | mean (ps) |
+|---|---|---|---|---|---|---|
+| tt | 2556.4 | 2463.6 | 2573.2 | 2566.7 | 6.6 | 2569.9 |
+| ss_cold | 2598.7 | 2436.4 | 2593.6 | 2623.1 | -30.1 | 2608.3 |
+| ff_hot | 2529.7 | 2477.5 | 2568.6 | 2555.5 | 13.1 | 2562.0 |
+
+We first tried to remove Delta (t_HL - t_LH of the window flip-flop) with its output stage. It did not balance the two bits, and these runs were made in a scratch copy with the same testbench:
+
+- NMOS of the output inverters 10u instead of 6u: W high 2538 ps at tt, one - zero -6.3 ps at tt and -39.5 ps at ss_cold.
+- NMOS 16u and PMOS 12u: W high 2512 and WB low 2508 ps at tt, so both halves conduct within 12 ps of Ts. One - zero read -22.2, -46.5 and -39.6 ps at tt, ss_cold and ff_hot, and the mean 2561.8, 2593.7 and 2563.3 ps.
+- A cross-coupled inverter pair (4u/2u) between Q and QB: -1.9 ps at tt and -38.5 ps at ss_cold.
+
+So with nearly symmetric windows a zero carries 22 ps more than a one at tt and 46 ps more at ss_cold. The waveforms of F show where. With the 10u output NMOS at ss_cold, a zero opened about 30 ps later than a one, because WB falls after W rises, but after the close F returned to VCM more slowly from VREFP than from VREFN. The tail after the close added about 66 ps to a zero and 35 ps to a one. F returns through the return gates xrn and xrp of int1, whose gate drive at VCM is close to threshold at ss_cold, and through the skew between W and WB it either floats or fights the driver gate for a few tens of ps at each edge. The Delta of the present flip-flop lets the NMOS half conduct longer, which offsets the difference at tt and ff_hot but not at ss_cold.
+
+Tripling both return gates in a scratch copy of int1 cut the mean at ss_cold from 2609 to 2554 ps, but left one - zero at -65 ps with the present flip-flop and at -56 ps with a stronger cross-coupled pair (8u/4u), because the stronger NMOS return fights the NMOS driver while W and WB are skewed, and a one loses the most.
+
+We kept the present output stage, since every variant above gave a larger one - zero at ss_cold. The charge balance cannot be closed in the clock generator alone, and the aim of a few ps at every corner is not met (own row window_charge_balance, pending). The mean charge width moves by 46 ps between corners, so one Rfb1 length cannot serve all three yet.
