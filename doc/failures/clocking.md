@@ -75,3 +75,15 @@ So with nearly symmetric windows a zero carries 22 ps more than a one at tt and 
 Tripling both return gates in a scratch copy of int1 cut the mean at ss_cold from 2609 to 2554 ps, but left one - zero at -65 ps with the present flip-flop and at -56 ps with a stronger cross-coupled pair (8u/4u), because the stronger NMOS return fights the NMOS driver while W and WB are skewed, and a one loses the most.
 
 We kept the present output stage, since every variant above gave a larger one - zero at ss_cold. The charge balance cannot be closed in the clock generator alone, and the aim of a few ps at every corner is not met (own row window_charge_balance, pending). The mean charge width moves by 46 ps between corners, so one Rfb1 length cannot serve all three yet.
+
+## Window width and Rfb1 mismatch over budget
+
+window_mismatch runs the clock generator with both integrator loads and every path carrying a one, next to a second int1 with every window open and S1 held at VCM, so that each path's two-unit Rfb1 is read as int1 draws it. Over 30 fixed-seed draws at tt it gave these sigmas, so neither got a row:
+
+| figure | sigma | budget |
+|---|---|---|
+| W width of path 0 minus the mean of four (ps) | 2.14 | 1 |
+| WB width of path 0 minus the mean of four (ps) | 1.84 | 1 |
+| Rfb1 of path 0 against the mean of four (%) | 0.078 | 0.05 |
+
+To find what sets the width we shifted the threshold of one device of the path 0 window flip-flop by 10 mV, through a source in series with its gate, in nominal runs at tt. The W width error moved by 1.65 ps for the output NMOS (6u), 1.37 ps for the output PMOS (14u), 0.79 ps for the slave PMOS (1.5u), 0.73 ps for the master inverter PMOS (3u), 0.64 ps for its NMOS (1.5u) and 0.33 ps for the slave NMOS (1.5u). With the kit's threshold mismatch these six give about 1.1 ps, and the rest comes from the keepers, mobility and the width and length errors of the short devices. The clock inverters cancel, because both edges of a window follow the same clock edge. About four times the gate area in these devices would be needed for 1 ps, which was not tried. The Rfb1 units belong to int1 and would need about 2.4 times their area for 0.05%.
