@@ -58,7 +58,7 @@ With the real loads the W edge of a path moves by about 1.2 ps between a one and
 
 clkgen_windows now integrates VCM minus F over one frame around every window of int1 and divides by the ideal level of that bit (VCM - VREFN for a one, VREFP - VCM for a zero). This is the charge that the path delivers into S1, expressed as a width. With the flip-flop as it is (14u/6u output inverters), the schematic gives these figures from `signoff sim signoff/dewkay.toml clkgen_windows`:
 
-| corner | W high (ps) | WB low (ps) | one (ps) | zero (ps) | one - zero (ps) | mean (ps) |
+| corner | W high (ps) | WB low (ps) | one (ps) | zero (ps) | one - zero, worst path (ps) | mean (ps) |
 |---|---|---|---|---|---|---|
 | tt | 2556.4 | 2463.6 | 2573.2 | 2566.7 | 6.6 | 2569.9 |
 | ss_cold | 2598.7 | 2436.4 | 2593.6 | 2623.1 | -30.1 | 2608.3 |
