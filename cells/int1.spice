@@ -1,6 +1,6 @@
-.subckt int1 VDD VSS IB VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3
+.subckt int1 VDD VSS IB VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 CH CHB
 
-xota VDD VSS IB VCM S1 OUT1 ota1
+xota VDD VSS IB VCM S1 OUT1 CH CHB ota1
 
 * INPUT AND INTEGRATING CAP
 xrin VIN S1 VSS rppd w=2e-6 l=77.1e-6 b=0 $ 10 kohm unit, 2 um wide for matching

@@ -1,36 +1,79 @@
-.subckt ota1 VDD VSS IB INP INN OUT
+.subckt ota1 VDD VSS IB INP INN OUT CH CHB
 
 * BIAS
-xmb0 IB IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA from the bias cell sink
-xmb1 NB IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA copy
-xmb2 NB NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 20 uA, 3.3 uA/um, gm/ID 15 (nmos.md tt L=0.5)
-xmb3 NT IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA copy
-xmb4 NT NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 20 uA at 1.1 uA/um keeps the tail VDsat near 100 mV at ss_cold
+xmb0 IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ diode for the bias cell sink, 21.2 uA at tt
+xmb1 NB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ output sink reference
+xmb2 NB NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 3.5 uA/um, gm/ID 15
+xmb3 NT IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ tail reference
+xmb4 NT NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 1.2 uA/um keeps the tail VDsat near 100 mV at ss_cold
 
 * CASCODE BIAS
-xmb5 VC IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA copy
-xmb6 VC VC CR VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 20 uA at 5 uA/um, one VGS above the pair drains
-xrcb CR TAIL VSS rppd w=1e-6 l=40e-6 b=0 $ 10 kohm at 20 uA holds the pair VDS near 0.17 V at every corner
+xmb5 VC IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmb6 VC VC CQ VSS sg13_lv_nmos w=8u l=0.25u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ density of the cascodes
+xmb7 CQ VC TR VSS sg13_lv_nmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ triode, its VDS tracks the pair VDsat
+xmr1 VDD INP TR VSS sg13_lv_nmos w=19.2u l=0.5u ng=2 as=5.568p ad=2.784p ps=39.56u pd=19.78u $ replica of one pair device
+xmr2 TR NT VSS VSS sg13_lv_nmos w=36u l=0.5u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u $ two tail units
 
 * INPUT PAIR
-xmt TAIL NT VSS VSS sg13_lv_nmos w=252u l=0.5u ng=42 as=38.28p ad=36.54p ps=276.8u pd=264.2u $ 275 uA at tt (14 times NT), 20 uA of it from the cascode bias, VDS - VDsat 49 mV at ss_cold
-xm1 D1 INP TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=12 as=16.24p ad=13.92p ps=116.1u pd=99.48u $ 128 uA, 1.35 uA/um, gm/ID 20 and gm 2.53 mS at tt, table VGS 411 mV at ss_cold (nmos.md L=0.5)
-xm2 D2 INN TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=12 as=16.24p ad=13.92p ps=116.1u pd=99.48u
-xm1c X2 VC D1 VSS sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u $ 128 uA at the density of xmb6
-xm2c X1 VC D2 VSS sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u
+xmt TAIL NT VSS VSS sg13_lv_nmos w=360u l=0.5u ng=60 as=53.94p ad=52.2p ps=390u pd=377.4u
+xm1 D1 INP TAIL VSS sg13_lv_nmos w=128u l=0.5u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u
+xm2 D2 INN TAIL VSS sg13_lv_nmos w=128u l=0.5u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u
+xm1c X2 VC D1 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
+xm2c X1 VC D2 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 
 * MIRROR LOAD
-xm3 X1 X1 VDD VDD sg13_lv_pmos w=30u l=0.18u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u $ 128 uA, 4.3 uA/um, VSG 0.52 V at tt
-xm4 X2 X1 VDD VDD sg13_lv_pmos w=30u l=0.18u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u
+xm3 X1 X1 VDD VDD sg13_lv_pmos w=60u l=0.18u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
+xm4 X2 X1 VDD VDD sg13_lv_pmos w=60u l=0.18u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
 
 * OUTPUT STAGE
-xm5 OUT X2 VDD VDD sg13_lv_pmos w=110u l=0.18u ng=22 as=17.4p ad=15.95p ps=127u pd=116.4u $ 490 uA, gm 5.8 mS at tt
-xm6 OUT NB VSS VSS sg13_lv_nmos w=126u l=0.5u ng=21 as=19.14p ad=19.14p ps=138.4u pd=138.4u $ 21 units of NB, trimmed for offset under 0.1 mV at tt
+xm5 OUT X2 VDD VDD sg13_lv_pmos w=320u l=0.13u ng=64 as=47.85p ad=46.4p ps=349.1u pd=338.6u
+xm6 OUT NB VSS VSS sg13_lv_nmos w=246u l=0.5u ng=41 as=36.54p ad=36.54p ps=264.2u pd=264.2u
 
 * COMPENSATION
-xrc X2 CM VSS rppd w=2e-6 l=2e-6 b=0 $ about 270 ohm, kept under 1/gm1 so that |A| falls through 0 dB
-xcc CM OUT cap_cmim w=27e-6 l=27e-6 $ 1.1 pF, gm1/Cc near 370 MHz
+xrc X2 CM VSS rppd w=4e-6 l=2e-6 b=0
+xcc CM OUT cap_cmim w=24e-6 l=24e-6
 
+
+* OFFSET NULLING
+xrlp INN SF VSS rppd w=2e-6 l=77.1e-6 b=0
+xclp SF VSS cap_cmim w=36.5e-6 l=36.5e-6
+xsian SF CH GA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsiap SF CHB GA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsibn INP CH GB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsibp INP CHB GB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjan SF CHB GB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjap SF CH GB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjbn INP CHB GA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjbp INP CH GA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmat TA NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u
+xma1 PA GA TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xma2 PB GB TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xma1c QA VC PA VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xma2c QB VC PB VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmaa QA G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmab QB G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xsoan QA CH G VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsoap QA CHB G VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsobn QB CH NUL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsobp QB CHB NUL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqbn QB CHB G VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqbp QB CH G VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqan QA CHB NUL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqap QA CH NUL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xcn NUL G cap_cmim w=25.8e-6 l=25.8e-6
+xmnt TN NT VSS VSS sg13_lv_nmos w=36u l=0.5u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u
+
+* POWER-ON HOLD
+xmtc TMR IB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xct TMR VSS cap_cmim w=12.9e-6 l=12.9e-6
+xmhn1 RST TMR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmhp1 RST TMR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmhn2 RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmhp2 RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xshn NUL RST G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xshp NUL RSTB G VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn1 D2 NUL TN VSS sg13_lv_nmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+xmn2 D1 G TN VSS sg13_lv_nmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
 * WIRING
 xw1 X2 VSS cparasitic c=10f
 xw2 OUT VSS cparasitic c=20f

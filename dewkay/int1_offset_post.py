@@ -1,0 +1,83 @@
+"""DC error of the first integrator from one int1_offset run, in % of full scale."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from dewkay.mod_dc_post import ReadError, crossings, read_table, read_values
+
+AVERAGE_START = 0.4e-6        # 0.3 us after the bias has settled at the end of the supply ramp
+MIN_PERIODS = 3
+NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.4 mV
+PERIOD_RANGE = (35e-9, 45e-9) # the 25 MHz chopper clock
+
+
+def whole_periods(time, chopper, vdd, start):
+    """Rising chopper edges from start on; consecutive pairs bound whole periods."""
+    edges = crossings(time, chopper, vdd / 2, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < MIN_PERIODS + 1:
+        raise ReadError(f"{max(len(edges) - 1, 0)} whole chopper periods after {start * 1e6:.2f} us, "
+                        f"not {MIN_PERIODS}")
+    periods = np.diff(edges)
+    if periods.min() < PERIOD_RANGE[0] or periods.max() > PERIOD_RANGE[1]:
+        raise ReadError(f"chopper period {periods.min() * 1e9:.1f} to {periods.max() * 1e9:.1f} ns")
+    return edges
+
+
+def interval_mean(time, wave, start, end):
+    """Time average of a piecewise-linear wave over [start, end]."""
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    v = np.concatenate([[np.interp(start, time, wave)], wave[inside], [np.interp(end, time, wave)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
+
+
+def nul_steps(time, nul, edges):
+    """Change of NUL over each whole chopper period."""
+    return np.abs(np.diff(np.interp(edges, time, nul)))
+
+
+def offset_pct_fs(mean_difference, rin, rf, vdd):
+    """Rin*<v(S1) - v(OUT1)>/Rf in % of FS = vdd/4."""
+    if rin <= 0 or rf <= 0 or vdd <= 0:
+        raise ReadError("non-positive Rin, Rf or vdd")
+    return 100 * rin * mean_difference / rf / (vdd / 4)
+
+
+def analyse(table, values, start=AVERAGE_START):
+    for key in ("vdd", "rin_ohm", "rf_ohm"):
+        if key not in values:
+            raise ReadError(f"value {key} is missing")
+    for name in ("time", "s1", "out1", "ch", "nul"):
+        if name not in table:
+            raise ReadError(f"column {name} is missing")
+    time, vdd = table["time"], values["vdd"]
+    edges = whole_periods(time, table["ch"], vdd, start)
+    steps = nul_steps(time, table["nul"], edges)
+    if steps.max() > NUL_TOLERANCE:
+        raise ReadError(f"NUL not settled: {steps.max() * 1e3:.3f} mV over one chopper period")
+    mean = interval_mean(time, table["s1"] - table["out1"], edges[0], edges[-1])
+    return dict(offset_pct_fs=offset_pct_fs(mean, values["rin_ohm"], values["rf_ohm"], vdd),
+                nul_step_mv=1e3 * float(steps.max()),
+                periods=len(edges) - 1,
+                s1_offset_mv=1e3 * interval_mean(time, table["s1"] - table["vcm"], edges[0], edges[-1])
+                if "vcm" in table else float("nan"))
+
+
+def main(folder=None):
+    folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = analyse(read_table(folder / "int1_offset.txt"), read_values(folder / "int1_offset.values"))
+    except ReadError as error:
+        print(f"int1_offset post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
