@@ -69,6 +69,11 @@ xrepf8 RP7 RP8 0 rppd w=2e-6 l=77.1e-6 b=0
 xrepf9 RP8 RP9 0 rppd w=2e-6 l=77.1e-6 b=0
 xrepf10 RP9 0 0 rppd w=2e-6 l=77.1e-6 b=0
 
+* C1 REPLICA
+* A 1 V/us ramp across one C1 gives its value at this corner from the current.
+vcrep CREP 0 pwl(0 0 1u 1)
+xcrep CREP 0 cap_cmim w=25.8e-6 l=25.8e-6
+
 * SUPPLY VALUE FOR THE CONTROL BLOCK
 vvdd VDDREF 0 {vdd}
 rvdd VDDREF 0 1meg
@@ -76,14 +81,16 @@ rvdd VDDREF 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(VDDREF) i(vrepin) i(vrepf) S1 OUT1 VCM CH xdut.xota.nul
+save v(VDDREF) i(vrepin) i(vrepf) i(vcrep) S1 OUT1 VCM CH xdut.xota.nul
 tran 10p 0.565u 0 100p
 let vdd = v(VDDREF)[0]
 let rin_ohm = -0.3 / i(vrepin)[0]
 let rf_ohm = -0.3 / i(vrepf)[0]
+let c1_farad = -i(vcrep)[length(i(vcrep)) - 1] / 1e6
 echo "vdd = $&vdd" > int1_offset.values
 echo "rin_ohm = $&rin_ohm" >> int1_offset.values
 echo "rf_ohm = $&rf_ohm" >> int1_offset.values
+echo "c1_farad = $&c1_farad" >> int1_offset.values
 
 linearize
 let s1 = v(S1)

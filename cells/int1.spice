@@ -47,5 +47,7 @@ xcd VCM VSS cap_cmim w=39e-6 l=39e-6 $ 2.3 pF, 2.05 pF at wcs
 xw1 S1 VSS cparasitic c=20f
 xw2 OUT1 VSS cparasitic c=60f $ route and C1 bottom plate
 xw3 VCM VSS cparasitic c=40f
+xw4 CH VSS cparasitic c=10f $ chopper clock from the clock generator
+xw5 CHB VSS cparasitic c=10f
 
 .ends int1

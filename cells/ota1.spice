@@ -1,42 +1,50 @@
 .subckt ota1 VDD VSS IB INP INN OUT CH CHB
 
 * BIAS
-xmb0 IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ diode for the bias cell sink, 21.2 uA at tt
-xmb1 NB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ output sink reference
+xmb0 IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ IB1 of the bias cell, 21.2 uA at tt, 12.2 at ss_cold, 36.4 at ff_hot
+xmb1 NB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 xmb2 NB NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 3.5 uA/um, gm/ID 15
-xmb3 NT IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ tail reference
+xmb3 NT IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 xmb4 NT NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 1.2 uA/um keeps the tail VDsat near 100 mV at ss_cold
 
 * CASCODE BIAS
-xmb5 VC IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xmb6 VC VC CQ VSS sg13_lv_nmos w=8u l=0.25u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ density of the cascodes
-xmb7 CQ VC TR VSS sg13_lv_nmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ triode, its VDS tracks the pair VDsat
-xmr1 VDD INP TR VSS sg13_lv_nmos w=19.2u l=0.5u ng=2 as=5.568p ad=2.784p ps=39.56u pd=19.78u $ replica of one pair device
-xmr2 TR NT VSS VSS sg13_lv_nmos w=36u l=0.5u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u $ two tail units
+* VC is one cascode VGS and one triode VDS above TR, a copy of TAIL made by a follower at INP.
+* VC then follows the input common mode, and no bias current flows into TAIL.
+xmb5 VC IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ wide and short like xmb0, so that its VDsat leaves room above VC at ff_hot
+xmb6 VC VC CQ VSS sg13_lv_nmos w=8u l=0.25u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 2.6 uA/um like the cascodes
+xmb7 CQ VC TR VSS sg13_lv_nmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ in triode, its VDS sets the pair VDS
+xmr1 VDD INP TR VSS sg13_lv_nmos w=19.2u l=0.5u ng=2 as=5.568p ad=2.784p ps=39.56u pd=19.78u $ source follower at the pair density copies TAIL
+xmr2 TR NT VSS VSS sg13_lv_nmos w=36u l=0.5u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u
 
 * INPUT PAIR
-xmt TAIL NT VSS VSS sg13_lv_nmos w=360u l=0.5u ng=60 as=53.94p ad=52.2p ps=390u pd=377.4u
-xm1 D1 INP TAIL VSS sg13_lv_nmos w=128u l=0.5u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u
+xmt TAIL NT VSS VSS sg13_lv_nmos w=360u l=0.5u ng=60 as=53.94p ad=52.2p ps=390u pd=377.4u $ 20 units of NT, 448 uA at tt
+xm1 D1 INP TAIL VSS sg13_lv_nmos w=128u l=0.5u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u $ gm 4.1 mS at tt, sized for flicker noise as well
 xm2 D2 INN TAIL VSS sg13_lv_nmos w=128u l=0.5u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u
 xm1c X2 VC D1 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 xm2c X1 VC D2 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 
 * MIRROR LOAD
-xm3 X1 X1 VDD VDD sg13_lv_pmos w=60u l=0.18u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
-xm4 X2 X1 VDD VDD sg13_lv_pmos w=60u l=0.18u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
+xm3 X1 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u $ longer loads cost phase margin of A
+xm4 X2 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u
 
 * OUTPUT STAGE
-xm5 OUT X2 VDD VDD sg13_lv_pmos w=320u l=0.13u ng=64 as=47.85p ad=46.4p ps=349.1u pd=338.6u
-xm6 OUT NB VSS VSS sg13_lv_nmos w=246u l=0.5u ng=41 as=36.54p ad=36.54p ps=264.2u pd=264.2u
+* C1 feeds S1 straight to OUT, which gives A a zero near gm5/C1. The output current is set by the
+* phase margin of A at ff_hot, where the unity gain is about 2.3 times that at ss_cold.
+xm5 OUT X2 VDD VDD sg13_lv_pmos w=260u l=0.13u ng=52 as=39.15p ad=37.7p ps=285.7u pd=275.1u $ gm 16.5 mS at tt
+xm6 OUT NB VSS VSS sg13_lv_nmos w=246u l=0.5u ng=41 as=36.54p ad=36.54p ps=264.2u pd=264.2u $ 41 units of NB, 1.1 mA at tt
 
 * COMPENSATION
-xrc X2 CM VSS rppd w=4e-6 l=2e-6 b=0
-xcc CM OUT cap_cmim w=24e-6 l=24e-6
-
+xrc X2 CM VSS rppd w=4e-6 l=2e-6 b=0 $ kept under 1/gm1 at ff_hot
+xcc CM OUT cap_cmim w=25e-6 l=25e-6 $ 0.94 pF
 
 * OFFSET NULLING
-xrlp INN SF VSS rppd w=2e-6 l=77.1e-6 b=0
-xclp SF VSS cap_cmim w=36.5e-6 l=36.5e-6
+* An auxiliary pair, chopped at its input and output by CH and CHB, integrates the filtered S1 - VCM
+* onto NUL, and NUL steers a small pair on the first-stage drains. The filter keeps the window pulses
+* off the choppers, and its capacitor returns to INP so that SF follows VCM during the supply ramp.
+xrlp INN SF VSS rppd w=2e-6 l=77.1e-6 b=0 $ 10 kohm
+xclp SF INP cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, 8 MHz
+
+* INPUT CHOPPER
 xsian SF CH GA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsiap SF CHB GA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsibn INP CH GB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -45,13 +53,18 @@ xsjan SF CHB GB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 xsjap SF CH GB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsjbn INP CHB GA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsjbp INP CH GA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmat TA NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u
+
+* AUXILIARY PAIR
+xmat TA NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 22 uA at tt
 xma1 PA GA TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 xma2 PB GB TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xma1c QA VC PA VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xma1c QA VC PA VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ cascodes raise the DC gain, whose error NUL cannot chop away
 xma2c QB VC PB VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmaa QA G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 xmab QB G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+
+* OUTPUT CHOPPER
+* The two mirror halves swap roles each phase, which chops the output and averages out their mismatch.
 xsoan QA CH G VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsoap QA CHB G VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsobn QB CH NUL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -60,20 +73,27 @@ xsqbn QB CHB G VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u
 xsqbp QB CH G VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsqan QA CHB NUL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsqap QA CH NUL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xcn NUL G cap_cmim w=25.8e-6 l=25.8e-6
-xmnt TN NT VSS VSS sg13_lv_nmos w=36u l=0.5u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u
+
+* INTEGRATOR
+xcn NUL G cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF to the balance point, not to VSS
+
+* NULLING PAIR
+xmnt TN NT VSS VSS sg13_lv_nmos w=72u l=0.5u ng=12 as=12.18p ad=10.44p ps=88.06u pd=75.48u $ 90 uA at tt, a range of +/-20 mV at the input
+xmn1 D2 NUL TN VSS sg13_lv_nmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u $ a fifth of the main pair gm, so NUL moves 5 mV per mV of offset
+xmn2 D1 G TN VSS sg13_lv_nmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u
 
 * POWER-ON HOLD
-xmtc TMR IB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xct TMR VSS cap_cmim w=12.9e-6 l=12.9e-6
+* NUL is shorted to G until TMR crosses the inverter threshold, about 80 ns after the bias starts at tt.
+* Without it the integrator's start-up transient drives NUL to one side and the loop needs microseconds.
+xmtc TMR IB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 2.6 uA at tt
+xct TMR VSS cap_cmim w=12.9e-6 l=12.9e-6 $ 0.25 pF
 xmhn1 RST TMR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmhp1 RST TMR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmhn2 RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmhp2 RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xshn NUL RST G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xshn NUL RST G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ wide, it carries the auxiliary current while held
 xshp NUL RSTB G VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn1 D2 NUL TN VSS sg13_lv_nmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
-xmn2 D1 G TN VSS sg13_lv_nmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+
 * WIRING
 xw1 X2 VSS cparasitic c=10f
 xw2 OUT VSS cparasitic c=20f

@@ -40,15 +40,21 @@ def nul_steps(time, nul, edges):
     return np.abs(np.diff(np.interp(edges, time, nul)))
 
 
-def offset_pct_fs(mean_difference, rin, rf, vdd):
-    """Rin*<v(S1) - v(OUT1)>/Rf in % of FS = vdd/4."""
-    if rin <= 0 or rf <= 0 or vdd <= 0:
-        raise ReadError("non-positive Rin, Rf or vdd")
-    return 100 * rin * mean_difference / rf / (vdd / 4)
+def offset_pct_fs(mean_difference, rin, rf, vdd, c1=0.0, change=0.0, span=1.0):
+    """Rin times the mean feedback current out of S1, in % of FS = vdd/4.
+
+    The current is <v(S1) - v(OUT1)>/Rf plus C1 times the change of v(S1) - v(OUT1) over the span.
+    The second term removes the tail of the Rf C1 time constant (100 ns), which a start-up offset of a
+    few mV at S1 leaves on OUT1 for about a microsecond; it is zero once OUT1 has settled.
+    """
+    if rin <= 0 or rf <= 0 or vdd <= 0 or c1 < 0 or span <= 0:
+        raise ReadError("non-positive Rin, Rf, C1, vdd or span")
+    current = mean_difference / rf + c1 * change / span
+    return 100 * rin * current / (vdd / 4)
 
 
 def analyse(table, values, start=AVERAGE_START):
-    for key in ("vdd", "rin_ohm", "rf_ohm"):
+    for key in ("vdd", "rin_ohm", "rf_ohm", "c1_farad"):
         if key not in values:
             raise ReadError(f"value {key} is missing")
     for name in ("time", "s1", "out1", "ch", "nul"):
@@ -59,8 +65,11 @@ def analyse(table, values, start=AVERAGE_START):
     steps = nul_steps(time, table["nul"], edges)
     if steps.max() > NUL_TOLERANCE:
         raise ReadError(f"NUL not settled: {steps.max() * 1e3:.3f} mV over one chopper period")
-    mean = interval_mean(time, table["s1"] - table["out1"], edges[0], edges[-1])
-    return dict(offset_pct_fs=offset_pct_fs(mean, values["rin_ohm"], values["rf_ohm"], vdd),
+    difference = table["s1"] - table["out1"]
+    mean = interval_mean(time, difference, edges[0], edges[-1])
+    change = float(np.interp(edges[-1], time, difference) - np.interp(edges[0], time, difference))
+    return dict(offset_pct_fs=offset_pct_fs(mean, values["rin_ohm"], values["rf_ohm"], vdd,
+                                            values["c1_farad"], change, edges[-1] - edges[0]),
                 nul_step_mv=1e3 * float(steps.max()),
                 periods=len(edges) - 1,
                 s1_offset_mv=1e3 * interval_mean(time, table["s1"] - table["vcm"], edges[0], edges[-1])

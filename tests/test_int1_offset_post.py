@@ -9,10 +9,11 @@ VCM = VDD / 2
 RIN = 10e3
 RFB1 = 20.64e3
 RF = 100e3
+C1 = 1e-12
 PERIOD = 40e-9
 
 
-def record(offset=0.0, current=0.0, end=0.565e-6, ripple=10e-3, nul_drift=0.0, step=20e-12):
+def record(offset=0.0, current=0.0, end=0.565e-6, ripple=10e-3, nul_drift=0.0, step=20e-12, tail=0.0):
     """S1 and OUT1 of the integrator with Rf across C1, VIN at VCM and all four Rfb1 at VCM on average.
 
     KCL at S1 gives v(S1) - v(OUT1) = Rf*(current - offset*(1/Rin + 4/Rfb1)). A square ripple locked to
@@ -24,10 +25,10 @@ def record(offset=0.0, current=0.0, end=0.565e-6, ripple=10e-3, nul_drift=0.0, s
     locked = np.where(phase < 0.5, ripple, -ripple / 3)          # not zero-mean over a half period
     windows = 20e-3 * np.sin(2 * np.pi * 100e6 * time)
     s1 = VCM + offset + windows
-    out1 = s1 - RF * (current - offset * (1 / RIN + 4 / RFB1)) - locked + ripple / 3
+    out1 = s1 - RF * (current - offset * (1 / RIN + 4 / RFB1)) - locked + ripple / 3 + tail * np.exp(-time / (RF * C1))
     nul = 0.7 + 3e-3 * np.abs(phase - 0.5) + nul_drift * time / PERIOD
     table = dict(time=time, s1=s1, out1=out1, vcm=np.full_like(time, VCM), ch=chopper, nul=nul)
-    values = dict(vdd=VDD, rin_ohm=RIN, rf_ohm=RF)
+    values = dict(vdd=VDD, rin_ohm=RIN, rf_ohm=RF, c1_farad=C1)
     return table, values
 
 
@@ -58,6 +59,17 @@ def test_partial_period_is_left_out():
     difference = partial["s1"] - partial["out1"]
     naive = post.interval_mean(partial["time"], difference, edges[0], partial["time"][-1])
     assert abs(100 * RIN * naive / RF / (VDD / 4) - first) > 0.01
+
+
+@pytest.mark.parametrize("tail", [0.1, -0.1])
+def test_rf_c1_tail_is_removed(tail):
+    # OUT1 still relaxing from 100 mV with the Rf C1 time constant: the current through Rf and the
+    # current into C1 cancel, so the figure is the settled one
+    settled = post.analyse(*record(current=10e-9))["offset_pct_fs"]
+    relaxing, values = record(current=10e-9, tail=tail)
+    assert post.analyse(relaxing, values)["offset_pct_fs"] == pytest.approx(settled, abs=0.002)
+    values["c1_farad"] = 0.0
+    assert abs(post.analyse(relaxing, values)["offset_pct_fs"] - settled) > 0.02
 
 
 def test_interval_mean_known_answer():
@@ -100,7 +112,7 @@ def test_missing_column_and_value_fail():
 def test_main_fails_on_missing_and_garbled_files(tmp_path, capsys):
     assert post.main(tmp_path) == 1
     (tmp_path / "int1_offset.txt").write_text("time s1 out1 vcm ch nul\n0 0.6 0.6 0.6 0 0.7\n1e-9 0.6 nan\n")
-    (tmp_path / "int1_offset.values").write_text("vdd = 1.2\nrin_ohm = 1e4\nrf_ohm = 1e5\n")
+    (tmp_path / "int1_offset.values").write_text("vdd = 1.2\nrin_ohm = 1e4\nrf_ohm = 1e5\nc1_farad = 1e-12\n")
     assert post.main(tmp_path) == 1
     (tmp_path / "int1_offset.txt").write_text("time s1 out1 vcm ch nul\n0 0.6 0.6 0.6 0 0.7\n1e-9 0.6 x 0.6 0 0.7\n")
     assert post.main(tmp_path) == 1
@@ -113,7 +125,7 @@ def test_main_prints_the_figure(tmp_path, capsys):
     names = ["time", "s1", "out1", "vcm", "ch", "nul"]
     rows = np.column_stack([table[n] for n in names])
     np.savetxt(tmp_path / "int1_offset.txt", rows, header=" ".join(names), comments="")
-    (tmp_path / "int1_offset.values").write_text(f"vdd = {VDD}\nrin_ohm = {RIN}\nrf_ohm = {RF}\n")
+    (tmp_path / "int1_offset.values").write_text(f"vdd = {VDD}\nrin_ohm = {RIN}\nrf_ohm = {RF}\nc1_farad = {C1}\n")
     assert post.main(tmp_path) == 0
     out = capsys.readouterr().out
     figure = float(out.split("offset_pct_fs = ")[1].split()[0])
