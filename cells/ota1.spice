@@ -24,13 +24,13 @@ xm1c X2 VC D1 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u 
 xm2c X1 VC D2 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 
 * MIRROR LOAD
-xm3 X1 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u $ longer loads cost phase margin of A
+xm3 X1 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u $ at L = 0.18, wide for flicker noise
 xm4 X2 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u
 
 * OUTPUT STAGE
 * C1 feeds S1 straight to OUT, which gives A a zero near gm5/C1. The output current is set by the
-* phase margin of A at ff_hot, where the unity gain is about 2.3 times that at ss_cold.
-xm5 OUT X2 VDD VDD sg13_lv_pmos w=260u l=0.13u ng=52 as=39.15p ad=37.7p ps=285.7u pd=275.1u $ gm 16.5 mS at tt
+* phase margin of A at ff_hot, where the unity gain is about 2.4 times that at ss_cold.
+xm5 OUT X2 VDD VDD sg13_lv_pmos w=260u l=0.13u ng=52 as=39.15p ad=37.7p ps=285.7u pd=275.1u $ gm 15.4 mS at tt, sized so that X2 sits at X1 with no input
 xm6 OUT NB VSS VSS sg13_lv_nmos w=246u l=0.5u ng=41 as=36.54p ad=36.54p ps=264.2u pd=264.2u $ 41 units of NB, 1.1 mA at tt
 
 * COMPENSATION
@@ -75,11 +75,11 @@ xsqan QA CHB NUL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 xsqap QA CH NUL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * INTEGRATOR
-xcn NUL G cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF to the balance point, not to VSS
+xcn NUL VSS cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF
 
 * NULLING PAIR
-xmnt TN NT VSS VSS sg13_lv_nmos w=72u l=0.5u ng=12 as=12.18p ad=10.44p ps=88.06u pd=75.48u $ 90 uA at tt, a range of +/-20 mV at the input
-xmn1 D2 NUL TN VSS sg13_lv_nmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u $ a fifth of the main pair gm, so NUL moves 5 mV per mV of offset
+xmnt TN NT VSS VSS sg13_lv_nmos w=72u l=0.5u ng=12 as=12.18p ad=10.44p ps=88.06u pd=75.48u $ 92 uA at tt, a range of about +/-20 mV at the input
+xmn1 D2 NUL TN VSS sg13_lv_nmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u $ gm 0.73 mS against 4.1 mS of the main pair
 xmn2 D1 G TN VSS sg13_lv_nmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u
 
 * POWER-ON HOLD

@@ -72,3 +72,48 @@ We measured the gates at 1 uA with the window open, for a driver end at 0 V and 
 
 - The int1 gates changed again once mod_dc showed an offset from the charge left on the far end of Rfb1: the driver gate is N 16u / P 30u and the return gate N 4u / P 16u at L = 0.5 (see the modulator notes). mod_dc reads 95 ohm for gate plus driver at tt and 119 ohm at ss_cold.
 - loop.py moved C2 to 0.5 pF and, with the measured op-amps, Rfb2 to 129.7 kohm and Rz to 5.52 kohm. With the ota2 Miller capacitor at 0.1 pF the return ratio at S2 then gave 52 deg at tt (A alone 70 deg). The capacitor is now 0.15 pF, which gives 60.0 to 63.5 deg over the corners, and ota2 crosses unity at 289 to 304 MHz.
+
+## ota1 unity gain with the bias cell's current
+
+With IB1 from the bias cell in int1_ac, the landed ota1 crossed unity at 209 MHz at ss_cold (row 300 MHz). The bias cell gives 12.2 uA at ss_cold and 36.4 uA at ff_hot, and the pair runs in weak inversion, so gm1 follows I/T and the unity gain of A spreads by about 2.4 from ss_cold to ff_hot. The phase margin of A at ff_hot is then set by the zero that C1 makes from S1 straight to OUT (near gm5/C1), not by the Miller poles.
+
+| step | ss_cold UGB (MHz) | ff_hot PM (deg) | what went wrong |
+|---|---|---|---|
+| tail 400 uA, pair 192u/0.75, load 80u/0.5, Rc from a 4u/2u rppd | 269 | 29 | probably the mirror pole of the long load near the crossing |
+| load 80u/0.25, Rc from a 2u/2u rppd | 407 | 25 | at ff_hot gm1 x Rc is near 1, so A crosses at 1.46 GHz |
+| Rc back to 4u/2u, output 31 units | 318 | 42 | output pole and the C1 zero |
+| output 41 units, xm5 at L = 0.13 | 349 | 57 | kept |
+
+- Fix: tail 20 units of NT (448 uA at tt), pair 128u/0.5, load 84u/0.18, output sink 41 units of NB (1.1 mA at tt), xm5 at L = 0.13 um, Cc 0.94 pF and Rc from a 4u/2u rppd.
+- Note that ota1 now draws about 1.8 mA at tt with the bias cell, over the 1.5 mW planned for both op-amps. Every further 10 MHz at ss_cold cost about 1 deg at ff_hot at a fixed output current.
+- The aim of 360 MHz at ss_cold is not reached: 326 MHz with 58 deg at ff_hot was the best balance found.
+
+## Cascode bias on TAIL
+
+xmb5 was out of saturation (-22 mV at tt, -168 mV at ff_hot) because VC stacked on TAIL through 10 kohm carrying the bias current.
+
+- A replica tail TR (a follower at INP at the pair density) with VC one resistor drop and one VGS above it failed the other way. The bias current against rppd moves I x R by a factor of 2.6 over the corners, and xmb5 was 47 to 91 mV out of saturation at ff_hot.
+- A strong-inversion diode in place of the resistor grew its VGS too much at ff_hot.
+- Fix: VC is a cascode-density diode over a triode device (xmb7, 3u/1u) on TR, and the PMOS bias devices are 8u/0.5u so that their VDsat is small. int1_ac now prints VDS - VDsat of every device in the pair, cascode, load, output and bias paths. The least is 13.7 mV at tt, 2.0 mV at ss_cold (pair) and 39 mV at ff_hot.
+- Open point: at ff, 1.08 V, 125 C the cascodes are 17 mV out of saturation. The stack of TAIL, pair and cascode does not fit under the load's VSG there, and the pair is at 2 mV at ss_cold, so VC cannot move either way.
+
+## Noise of the landed ota1
+
+The .noise run of int1 with the bias cell put 11 nV/rtHz at 1 MHz on ota1's input. The PMOS mirror load (30u/0.18) gave 65 nV/rtHz at VIN at 100 kHz per device and the pair 20 nV/rtHz, mostly flicker.
+
+- Loads at L = 0.25 and 0.5 um were tried in the first sizing runs, which gave 29 to 36 deg of phase margin of A. We did not separate their cost from that of the other changes made with them, and kept the load at L = 0.18, widened to 84u. The pair went from 96u to 128u.
+- With the nulling loop in place the op-amp's own share is 2.5 to 3 nV/rtHz at 100 kHz, because the loop suppresses it there, and about 6.6 nV/rtHz at 1 MHz on its input.
+
+## Offset-nulling loop
+
+The nulling loop holds the average of S1 at VCM. An auxiliary pair senses S1 through a low-pass filter against INP, chopped at its input by CH and CHB, and its PMOS mirror halves swap roles every phase, which chops its output and averages their mismatch. Its output integrates onto NUL, and NUL steers a small pair on the first-stage drains against the mirror gate G. int1_offset runs int1 alone with Rf = 100 kohm across C1 and the chopper running, and prints Rin times the feedback current in % FS.
+
+| attempt | what changed | tt nominal | draws at tt | outcome |
+|---|---|---|---|---|
+| 1 | aux pair without cascodes, nulling pair against a reference diode, filter 20 kohm and 1 pF to VSS | S1 at -1.95 mV, 1.90% FS | not run | the loop settled to the wrong point |
+| 2 | aux cascodes, nulling pair against G, filter 10 kohm and 2 pF to VSS, NUL capacitor to G | NUL not settled (2.0 to 11.5 mV a period) | not run | start-up drove NUL to one side |
+| 3 | power-on hold of NUL, filter capacitor to INP, nulling pair gm doubled, C1 current counted | -0.20% FS | 8 of 30 draws: -0.33 to +0.20% FS | slow settling, stopped to try 4 |
+
+- Attempt 1: the auxiliary gain is only gm/gds of one stage. NUL sat 25 mV from its balance point and the reference diode was 54 mV from G, which left 1.7 mV at the auxiliary input.
+- Attempt 2: during the supply ramp the filter capacitor to VSS held S1 56 mV below VCM. The op-amp drove OUT1 to the rail and the auxiliary pair, fully steered, pulled NUL 0.3 V down. Recovery took more than 0.5 us.
+- Attempt 3: the filter capacitor now returns to INP, so SF follows VCM during the ramp, and NUL is shorted to G until about 80 ns after the bias starts. A long run (1.2 us, tt, no mismatch) settled at S1 = +0.19 mV and -0.15% FS after about 0.9 us. Two slow parts remain. OUT1 relaxes with Rf x C1 = 100 ns from 31 times the start-up offset, so int1_offset adds C1 times the change of v(S1) - v(OUT1) to the mean current through Rf, with C1 from a replica. The loop itself settled four times slower than its design, because the NUL capacitor returned to G, which is held only by 1/gm of the mirror diode, so the output current came back into the diode and cut the auxiliary gm.
