@@ -4,14 +4,16 @@ int1_ac: first integrator, loaded op-amp gain and return ratio at S1
 vdd VDD 0 {vdd}
 vcm VCMS 0 {vdd/2}
 rcm VCMS VCM 50
-
 xbias VDD 0 IB IB2 bias
 
 * INPUT
 vin VINS 0 {vdd/2} ac 1
 rin VINS VIN 50
 
-* DRIVERS AND WINDOWS, ALL CLOSED
+* DRIVERS, WINDOWS AND CHOPPER HELD
+* An .ac run is linear about one operating point, so the windows and the chopper cannot run. Every
+* window is held closed from the rails, which returns all four Rfb1 to VCM as between windows, and
+* CH and CHB hold the nulling path in one phase.
 vlo LO 0 0
 vhi HI 0 {vdd}
 rd0 LO D0 50

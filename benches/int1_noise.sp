@@ -99,7 +99,7 @@ echo "ota1_100k_nv = $&ota_100k"
 echo "ota1_1m_nv = $&ota_1m"
 
 * NULLING PATH SHARE
-* The chopper stands still here, so the auxiliary pair's flicker noise is not moved up to 25 MHz as it is in operation.
+* Referred to VIN. Inside the loop bandwidth S1 follows the auxiliary input, so this path adds to the input directly.
 let null_power = 0 * frequency
 let null_power = null_power + (onoise_n.xdut.xota.xrlp.nr1 / gain)^2
 let null_power = null_power + (onoise_n.xdut.xota.xsian.nsg13_lv_nmos / gain)^2
@@ -133,6 +133,45 @@ let null_100k = null_nv[100]
 let null_1m = null_nv[150]
 echo "nulling_100k_nv = $&null_100k"
 echo "nulling_1m_nv = $&null_1m"
+
+* The chopper moves the auxiliary flicker noise up to 25 MHz in operation, so the thermal part is the better estimate.
+let null_flicker = 0 * frequency
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsian.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsiap.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsibn.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsibp.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsjan.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsjap.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsjbn.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsjbp.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmat.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xma1.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xma2.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xma1c.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xma2c.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmaa.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmab.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsoan.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsoap.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsobn.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsobp.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsqbn.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsqbp.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsqan.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xsqap.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmnt.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmn1.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmn2.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmtc.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmhn1.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmhp1.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmhn2.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xmhp2.nsg13_lv_pmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xshn.nsg13_lv_nmos_flicker / gain)^2
+let null_flicker = null_flicker + (onoise_n.xdut.xota.xshp.nsg13_lv_pmos_flicker / gain)^2
+let null_thermal_nv = sqrt(null_power - null_flicker) * 1e9
+let null_thermal_1m = null_thermal_nv[150]
+echo "nulling_thermal_1m_nv = $&null_thermal_1m"
 
 * INTEGRATED OVER THE BAND
 noise v(OUT1) vin dec 50 1e4 3.125e6

@@ -10,7 +10,7 @@ from dewkay.mod_dc_post import ReadError, crossings, read_table, read_values
 
 AVERAGE_START = 0.4e-6        # 0.3 us after the bias has settled at the end of the supply ramp
 MIN_PERIODS = 3
-NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.4 mV
+NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.36 mV
 PERIOD_RANGE = (35e-9, 45e-9) # the 25 MHz chopper clock
 
 
@@ -57,7 +57,7 @@ def analyse(table, values, start=AVERAGE_START):
     for key in ("vdd", "rin_ohm", "rf_ohm", "c1_farad"):
         if key not in values:
             raise ReadError(f"value {key} is missing")
-    for name in ("time", "s1", "out1", "ch", "nul"):
+    for name in ("time", "s1", "out1", "vcm", "ch", "nul"):
         if name not in table:
             raise ReadError(f"column {name} is missing")
     time, vdd = table["time"], values["vdd"]
@@ -72,8 +72,7 @@ def analyse(table, values, start=AVERAGE_START):
                                             values["c1_farad"], change, edges[-1] - edges[0]),
                 nul_step_mv=1e3 * float(steps.max()),
                 periods=len(edges) - 1,
-                s1_offset_mv=1e3 * interval_mean(time, table["s1"] - table["vcm"], edges[0], edges[-1])
-                if "vcm" in table else float("nan"))
+                s1_offset_mv=1e3 * interval_mean(time, table["s1"] - table["vcm"], edges[0], edges[-1]))
 
 
 def main(folder=None):

@@ -85,6 +85,14 @@ def test_unsettled_nul_fails():
         post.analyse(table, values)
 
 
+@pytest.mark.parametrize("at", [0.41e-6, 0.53e-6])
+def test_one_unsettled_period_fails_first_or_last(at):
+    table, values = record()
+    table["nul"] = table["nul"] + 1e-3 * (table["time"] > at)
+    with pytest.raises(ReadError, match="NUL"):
+        post.analyse(table, values)
+
+
 def test_short_record_fails():
     table, values = record(end=0.5e-6)
     with pytest.raises(ReadError, match="periods"):

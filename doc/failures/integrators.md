@@ -95,14 +95,14 @@ xmb5 was out of saturation (-22 mV at tt, -168 mV at ff_hot) because VC stacked 
 - A replica tail TR (a follower at INP at the pair density) with VC one resistor drop and one VGS above it failed the other way. The bias current against rppd moves I x R by a factor of 2.6 over the corners, and xmb5 was 47 to 91 mV out of saturation at ff_hot.
 - A strong-inversion diode in place of the resistor grew its VGS too much at ff_hot.
 - Fix: VC is a cascode-density diode over a triode device (xmb7, 3u/1u) on TR, and the PMOS bias devices are 8u/0.5u so that their VDsat is small. int1_ac now prints VDS - VDsat of every device in the pair, cascode, load, output and bias paths. The least is 13.7 mV at tt, 2.0 mV at ss_cold (pair) and 39 mV at ff_hot.
-- Open point: at ff, 1.08 V, 125 C the cascodes are 17 mV out of saturation. The stack of TAIL, pair and cascode does not fit under the load's VSG there, and the pair is at 2 mV at ss_cold, so VC cannot move either way.
+- Open point: at ff, 1.08 V, 125 C xmb5 is 17 mV and the cascode on the diode side 7 mV out of saturation. The stack of TAIL, pair and cascode does not fit under the load's VSG there, and the pair is at 2 mV at ss_cold, so VC cannot move either way.
 
 ## Noise of the landed ota1
 
 The .noise run of int1 with the bias cell put 11 nV/rtHz at 1 MHz on ota1's input. The PMOS mirror load (30u/0.18) gave 65 nV/rtHz at VIN at 100 kHz per device and the pair 20 nV/rtHz, mostly flicker.
 
 - Loads at L = 0.25 and 0.5 um were tried in the first sizing runs, which gave 29 to 36 deg of phase margin of A. We did not separate their cost from that of the other changes made with them, and kept the load at L = 0.18, widened to 84u. The pair went from 96u to 128u.
-- With the nulling loop in place the op-amp's own share is 2.5 to 3 nV/rtHz at 100 kHz, because the loop suppresses it there, and about 6.6 nV/rtHz at 1 MHz on its input.
+- With the nulling loop in place the op-amp's own share is 1.7 nV/rtHz at 100 kHz and 4.4 nV/rtHz at 1 MHz on its input at tt, because the loop suppresses it inside its bandwidth.
 
 ## Offset-nulling loop
 
@@ -113,7 +113,17 @@ The nulling loop holds the average of S1 at VCM. An auxiliary pair senses S1 thr
 | 1 | aux pair without cascodes, nulling pair against a reference diode, filter 20 kohm and 1 pF to VSS | S1 at -1.95 mV, 1.90% FS | not run | the loop settled to the wrong point |
 | 2 | aux cascodes, nulling pair against G, filter 10 kohm and 2 pF to VSS, NUL capacitor to G | NUL not settled (2.0 to 11.5 mV a period) | not run | start-up drove NUL to one side |
 | 3 | power-on hold of NUL, filter capacitor to INP, nulling pair gm doubled, C1 current counted | -0.20% FS | 8 of 30 draws: -0.33 to +0.20% FS | slow settling, stopped to try 4 |
+| 4 | NUL capacitor back to VSS, output stage balanced so that X2 sits at X1 | +0.016% FS | 30 draws: -0.229 to +0.304% FS, sigma 0.146 | met |
 
 - Attempt 1: the auxiliary gain is only gm/gds of one stage. NUL sat 25 mV from its balance point and the reference diode was 54 mV from G, which left 1.7 mV at the auxiliary input.
 - Attempt 2: during the supply ramp the filter capacitor to VSS held S1 56 mV below VCM. The op-amp drove OUT1 to the rail and the auxiliary pair, fully steered, pulled NUL 0.3 V down. Recovery took more than 0.5 us.
 - Attempt 3: the filter capacitor now returns to INP, so SF follows VCM during the ramp, and NUL is shorted to G until about 80 ns after the bias starts. A long run (1.2 us, tt, no mismatch) settled at S1 = +0.19 mV and -0.15% FS after about 0.9 us. Two slow parts remain. OUT1 relaxes with Rf x C1 = 100 ns from 31 times the start-up offset, so int1_offset adds C1 times the change of v(S1) - v(OUT1) to the mean current through Rf, with C1 from a replica. The loop itself settled four times slower than its design, because the NUL capacitor returned to G, which is held only by 1/gm of the mirror diode, so the output current came back into the diode and cut the auxiliary gm.
+- Attempt 4: with the capacitor to VSS the loop settles within 0.3 us of the bias at tt (S1 within 0.1 mV of VCM by 0.3 us, NUL moving 0.035 mV a chopper period after 0.4 us). The power-on hold keeps the start-up transient off NUL, so the capacitor no longer needs to return to G. The remaining spread has two parts: the auxiliary stage's finite gain, which leaves up to 0.28 mV at S1 where a draw needs NUL far from G, and the charge-injection mismatch of the input chopper, which shows as a current into S1 (about 0.1% FS with S1 at VCM).
+- Note that NUL moves about 0.36 mV a chopper period for each 0.1 mV of error at S1, so int1_offset fails a run whose NUL still moves more than 0.5 mV over any averaged period.
+
+## Noise of the nulling loop (open)
+
+Inside its bandwidth the nulling loop makes the average of S1 follow the auxiliary input, so the noise of the filter resistor, the input chopper switches and the auxiliary pair and mirror reaches VIN multiplied by 1 + 4 Rin/Rfb1, as ota1's own noise would. int1_noise at tt (a .noise estimate with the chopper held in one phase) reads 128 nV/rtHz at 100 kHz and 99 nV/rtHz at 1 MHz at VIN, of which the nulling path is 126 and 95, and 172 uV rms from 10 kHz to 3.125 MHz. The resistors alone give 22 nV/rtHz. The auxiliary flicker noise in that figure would be chopped in operation, but the thermal part alone is several times the 25 nV/rtHz of the noise budget.
+
+- Cause: a loop that settles within 0.3 us of the bias needs a bandwidth of a few MHz, which is the signal band. Its in-band noise then replaces ota1's.
+- Not fixed. Lowering the auxiliary gm or current slows the loop but raises its offset from charge injection and finite gain in the same ratio, and a capacitor large enough to slow it cleanly (tens of pF) does not fit. A loop that runs fast for a few hundred ns after the bias and is then slowed or held, with a larger capacitor, is the likely way out. It needs a decision on the settling rule first.
