@@ -113,17 +113,19 @@ The nulling loop holds the average of S1 at VCM. An auxiliary pair senses S1 thr
 | 1 | aux pair without cascodes, nulling pair against a reference diode, filter 20 kohm and 1 pF to VSS | S1 at -1.95 mV, 1.90% FS | not run | the loop settled to the wrong point |
 | 2 | aux cascodes, nulling pair against G, filter 10 kohm and 2 pF to VSS, NUL capacitor to G | NUL not settled (2.0 to 11.5 mV a period) | not run | start-up drove NUL to one side |
 | 3 | power-on hold of NUL, filter capacitor to INP, nulling pair gm doubled, C1 current counted | -0.20% FS | 8 of 30 draws: -0.33 to +0.20% FS | slow settling, stopped to try 4 |
-| 4 | NUL capacitor back to VSS, output stage balanced so that X2 sits at X1 | +0.016% FS | 30 draws: -0.229 to +0.304% FS, sigma 0.146 | met |
+| 4 | NUL capacitor back to VSS, output stage balanced so that X2 sits at X1 | +0.016% FS | 30 draws: -0.229 to +0.304% FS, sigma 0.146 | met at tt |
+| 4, ff_hot | the same circuit, 5 draws at ff_hot | | -0.91, -0.58, -0.51, -0.31, -0.11% FS | missed, pending |
 
 - Attempt 1: the auxiliary gain is only gm/gds of one stage. NUL sat 25 mV from its balance point and the reference diode was 54 mV from G, which left 1.7 mV at the auxiliary input.
 - Attempt 2: during the supply ramp the filter capacitor to VSS held S1 56 mV below VCM. The op-amp drove OUT1 to the rail and the auxiliary pair, fully steered, pulled NUL 0.3 V down. Recovery took more than 0.5 us.
 - Attempt 3: the filter capacitor now returns to INP, so SF follows VCM during the ramp, and NUL is shorted to G until about 80 ns after the bias starts. A long run (1.2 us, tt, no mismatch) settled at S1 = +0.19 mV and -0.15% FS after about 0.9 us. Two slow parts remain. OUT1 relaxes with Rf x C1 = 100 ns from 31 times the start-up offset, so int1_offset adds C1 times the change of v(S1) - v(OUT1) to the mean current through Rf, with C1 from a replica. The loop itself settled four times slower than its design, because the NUL capacitor returned to G, which is held only by 1/gm of the mirror diode, so the output current came back into the diode and cut the auxiliary gm.
 - Attempt 4: with the capacitor to VSS the loop settles within 0.3 us of the bias at tt (S1 within 0.1 mV of VCM by 0.3 us, NUL moving 0.035 mV a chopper period after 0.4 us). The power-on hold keeps the start-up transient off NUL, so the capacitor no longer needs to return to G. The remaining spread has two parts: the auxiliary stage's finite gain, which leaves up to 0.28 mV at S1 where a draw needs NUL far from G, and the charge-injection mismatch of the input chopper, which shows as a current into S1 (about 0.1% FS with S1 at VCM).
+- At ff_hot every draw settled (NUL moving at most 0.08 mV a period), but S1 stayed up to 0.93 mV above VCM with NUL 40 mV from its start. The auxiliary stage's DC gain is about 40 at 125 C, so the residual grows with the offset that a draw needs nulled. A second gain stage, or cascodes on the auxiliary mirror as well, is the next step.
 - Note that NUL moves about 0.36 mV a chopper period for each 0.1 mV of error at S1, so int1_offset fails a run whose NUL still moves more than 0.5 mV over any averaged period.
 
 ## Noise of the nulling loop (open)
 
-Inside its bandwidth the nulling loop makes the average of S1 follow the auxiliary input, so the noise of the filter resistor, the input chopper switches and the auxiliary pair and mirror reaches VIN multiplied by 1 + 4 Rin/Rfb1, as ota1's own noise would. int1_noise at tt (a .noise estimate with the chopper held in one phase) reads 128 nV/rtHz at 100 kHz and 99 nV/rtHz at 1 MHz at VIN, of which the nulling path is 126 and 95, and 172 uV rms from 10 kHz to 3.125 MHz. The resistors alone give 22 nV/rtHz. The auxiliary flicker noise in that figure would be chopped in operation, but the thermal part alone is several times the 25 nV/rtHz of the noise budget.
+Inside its bandwidth the nulling loop makes the average of S1 follow the auxiliary input, so the noise of the filter resistor, the input chopper switches and the auxiliary pair and mirror reaches VIN multiplied by 1 + 4 Rin/Rfb1, as ota1's own noise would. int1_noise at tt (a .noise estimate with the chopper held in one phase) reads 128 nV/rtHz at 100 kHz and 99 nV/rtHz at 1 MHz at VIN, of which the nulling path is 126 and 95, and 172 uV rms from 10 kHz to 3.125 MHz. At ss_cold the input chopper gates at VCM = 0.54 V are barely on, and the nulling path alone reads 324 nV/rtHz at 1 MHz (515 uV rms in the band). The resistors alone give 22 nV/rtHz. The auxiliary flicker noise in that figure would be chopped in operation, but the thermal part alone is several times the 25 nV/rtHz of the noise budget.
 
 - Cause: a loop that settles within 0.3 us of the bias needs a bandwidth of a few MHz, which is the signal band. Its in-band noise then replaces ota1's.
 - Not fixed. Lowering the auxiliary gm or current slows the loop but raises its offset from charge injection and finite gain in the same ratio, and a capacitor large enough to slow it cleanly (tens of pF) does not fit. A loop that runs fast for a few hundred ns after the bias and is then slowed or held, with a larger capacitor, is the likely way out. It needs a decision on the settling rule first.
