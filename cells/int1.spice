@@ -1,6 +1,6 @@
-.subckt int1 VDD VSS IB VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3
+.subckt int1 VDD VSS IB VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 CH CHB
 
-xota VDD VSS IB VCM S1 OUT1 ota1
+xota VDD VSS IB VCM S1 OUT1 CH CHB ota1
 
 * INPUT AND INTEGRATING CAP
 xrin VIN S1 VSS rppd w=2e-6 l=77.1e-6 b=0 $ 10 kohm unit, 2 um wide for matching
@@ -47,5 +47,7 @@ xcd VCM VSS cap_cmim w=39e-6 l=39e-6 $ 2.3 pF, 2.05 pF at wcs
 xw1 S1 VSS cparasitic c=20f
 xw2 OUT1 VSS cparasitic c=60f $ route and C1 bottom plate
 xw3 VCM VSS cparasitic c=40f
+xw4 CH VSS cparasitic c=10f $ chopper clock from the clock generator
+xw5 CHB VSS cparasitic c=10f
 
 .ends int1

@@ -1,35 +1,98 @@
-.subckt ota1 VDD VSS IB INP INN OUT
+.subckt ota1 VDD VSS IB INP INN OUT CH CHB
 
 * BIAS
-xmb0 IB IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA from the bias cell sink
-xmb1 NB IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA copy
-xmb2 NB NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 20 uA, 3.3 uA/um, gm/ID 15 (nmos.md tt L=0.5)
-xmb3 NT IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA copy
-xmb4 NT NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 20 uA at 1.1 uA/um keeps the tail VDsat near 100 mV at ss_cold
+xmb0 IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ IB1 of the bias cell, 21.2 uA at tt, 12.2 at ss_cold, 36.4 at ff_hot
+xmb1 NB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmb2 NB NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 3.5 uA/um, gm/ID 15
+xmb3 NT IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmb4 NT NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 1.2 uA/um keeps the tail VDsat near 100 mV at ss_cold
 
 * CASCODE BIAS
-xmb5 VC IB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 20 uA copy
-xmb6 VC VC CR VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 20 uA at 5 uA/um, one VGS above the pair drains
-xrcb CR TAIL VSS rppd w=1e-6 l=40e-6 b=0 $ 10 kohm at 20 uA holds the pair VDS near 0.17 V at every corner
+* VC is one cascode VGS and one triode VDS above TR, a copy of TAIL made by a follower at INP.
+* VC then follows the input common mode, and no bias current flows into TAIL.
+xmb5 VC IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ wide and short like xmb0, so that its VDsat leaves room above VC at ff_hot
+xmb6 VC VC CQ VSS sg13_lv_nmos w=8u l=0.25u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 2.6 uA/um like the cascodes
+xmb7 CQ VC TR VSS sg13_lv_nmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ in triode, its VDS sets the pair VDS
+xmr1 VDD INP TR VSS sg13_lv_nmos w=19.2u l=0.5u ng=2 as=5.568p ad=2.784p ps=39.56u pd=19.78u $ source follower at the pair density copies TAIL
+xmr2 TR NT VSS VSS sg13_lv_nmos w=36u l=0.5u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u
 
 * INPUT PAIR
-xmt TAIL NT VSS VSS sg13_lv_nmos w=252u l=0.5u ng=42 as=38.28p ad=36.54p ps=276.8u pd=264.2u $ 275 uA at tt (14 times NT), 20 uA of it from the cascode bias, VDS - VDsat 49 mV at ss_cold
-xm1 D1 INP TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=12 as=16.24p ad=13.92p ps=116.1u pd=99.48u $ 128 uA, 1.35 uA/um, gm/ID 20 and gm 2.53 mS at tt, table VGS 411 mV at ss_cold (nmos.md L=0.5)
-xm2 D2 INN TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=12 as=16.24p ad=13.92p ps=116.1u pd=99.48u
-xm1c X2 VC D1 VSS sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u $ 128 uA at the density of xmb6
-xm2c X1 VC D2 VSS sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u
+xmt TAIL NT VSS VSS sg13_lv_nmos w=360u l=0.5u ng=60 as=53.94p ad=52.2p ps=390u pd=377.4u $ 20 units of NT, 448 uA at tt
+xm1 D1 INP TAIL VSS sg13_lv_nmos w=128u l=0.5u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u $ gm 4.1 mS at tt, sized for flicker noise as well
+xm2 D2 INN TAIL VSS sg13_lv_nmos w=128u l=0.5u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u
+xm1c X2 VC D1 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
+xm2c X1 VC D2 VSS sg13_lv_nmos w=80u l=0.25u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 
 * MIRROR LOAD
-xm3 X1 X1 VDD VDD sg13_lv_pmos w=30u l=0.18u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u $ 128 uA, 4.3 uA/um, VSG 0.52 V at tt
-xm4 X2 X1 VDD VDD sg13_lv_pmos w=30u l=0.18u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u
+xm3 X1 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u $ at L = 0.18, wide for flicker noise
+xm4 X2 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u
 
 * OUTPUT STAGE
-xm5 OUT X2 VDD VDD sg13_lv_pmos w=110u l=0.18u ng=22 as=17.4p ad=15.95p ps=127u pd=116.4u $ 490 uA, gm 5.8 mS at tt
-xm6 OUT NB VSS VSS sg13_lv_nmos w=126u l=0.5u ng=21 as=19.14p ad=19.14p ps=138.4u pd=138.4u $ 21 units of NB, trimmed for offset under 0.1 mV at tt
+* C1 feeds S1 straight to OUT, which gives A a zero near gm5/C1. The output current is set by the
+* phase margin of A at ff_hot, where the unity gain is about 2.4 times that at ss_cold.
+xm5 OUT X2 VDD VDD sg13_lv_pmos w=260u l=0.13u ng=52 as=39.15p ad=37.7p ps=285.7u pd=275.1u $ gm 15.4 mS at tt, sized so that X2 sits at X1 with no input
+xm6 OUT NB VSS VSS sg13_lv_nmos w=246u l=0.5u ng=41 as=36.54p ad=36.54p ps=264.2u pd=264.2u $ 41 units of NB, 1.1 mA at tt
 
 * COMPENSATION
-xrc X2 CM VSS rppd w=2e-6 l=2e-6 b=0 $ about 270 ohm, kept under 1/gm1 so that |A| falls through 0 dB
-xcc CM OUT cap_cmim w=27e-6 l=27e-6 $ 1.1 pF, gm1/Cc near 370 MHz
+xrc X2 CM VSS rppd w=4e-6 l=2e-6 b=0 $ kept under 1/gm1 at ff_hot
+xcc CM OUT cap_cmim w=25e-6 l=25e-6 $ 0.94 pF
+
+* OFFSET NULLING
+* An auxiliary pair, chopped at its input and output by CH and CHB, integrates the filtered S1 - VCM
+* onto NUL, and NUL steers a small pair on the first-stage drains. The filter keeps the window pulses
+* off the choppers, and its capacitor returns to INP so that SF follows VCM during the supply ramp.
+xrlp INN SF VSS rppd w=2e-6 l=77.1e-6 b=0 $ 10 kohm
+xclp SF INP cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, 8 MHz
+
+* INPUT CHOPPER
+xsian SF CH GA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsiap SF CHB GA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsibn INP CH GB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsibp INP CHB GB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjan SF CHB GB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjap SF CH GB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjbn INP CHB GA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsjbp INP CH GA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* AUXILIARY PAIR
+xmat TA NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 22 uA at tt
+xma1 PA GA TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xma2 PB GB TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xma1c QA VC PA VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ cascodes raise the DC gain, whose error NUL cannot chop away
+xma2c QB VC PB VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmaa QA G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmab QB G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+
+* OUTPUT CHOPPER
+* The two mirror halves swap roles each phase, which chops the output and averages out their mismatch.
+xsoan QA CH G VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsoap QA CHB G VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsobn QB CH NUL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsobp QB CHB NUL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqbn QB CHB G VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqbp QB CH G VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqan QA CHB NUL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsqap QA CH NUL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* INTEGRATOR
+xcn NUL VSS cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF
+
+* NULLING PAIR
+xmnt TN NT VSS VSS sg13_lv_nmos w=72u l=0.5u ng=12 as=12.18p ad=10.44p ps=88.06u pd=75.48u $ 92 uA at tt, a range of about +/-20 mV at the input
+xmn1 D2 NUL TN VSS sg13_lv_nmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u $ gm 0.73 mS against 4.1 mS of the main pair
+xmn2 D1 G TN VSS sg13_lv_nmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u
+
+* POWER-ON HOLD
+* NUL is shorted to G until TMR crosses the inverter threshold, about 80 ns after the bias starts at tt.
+* Without it the integrator's start-up transient drives NUL to one side and the loop needs microseconds.
+xmtc TMR IB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 2.6 uA at tt
+xct TMR VSS cap_cmim w=12.9e-6 l=12.9e-6 $ 0.25 pF
+xmhn1 RST TMR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmhp1 RST TMR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmhn2 RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmhp2 RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xshn NUL RST G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ wide, it carries the auxiliary current while held
+xshp NUL RSTB G VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * WIRING
 xw1 X2 VSS cparasitic c=10f
