@@ -5,7 +5,7 @@ xbias VDD VSS IB1 IB2 bias
 xclock VDD VSS CLK W0 W1 W2 W3 WB0 WB1 WB2 WB3 C0 C1 C2 C3 DCLK CH CHB clkgen
 
 * LOOP FILTER
-xint1 VDD VSS IB1 VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 int1
+xint1 VDD VSS IB1 VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 CH CHB int1
 xint2 VDD VSS IB2 VCM OUT1 S2 OUT2 E0 E1 E2 E3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 int2
 xwout1 OUT1 VSS cparasitic c=10f
 xwout2 OUT2 VSS cparasitic c=15f

@@ -7,14 +7,14 @@ xrin VIN S1 VSS rppd w=2e-6 l=77.1e-6 b=0 $ 10 kohm unit, 2 um wide for matching
 xc1 S1 OUT1 cap_cmim w=25.8e-6 l=25.8e-6 $ 1 pF
 
 * FEEDBACK RESISTORS
-xrf0a S1 M0 VSS rppd w=2e-6 l=79.6e-6 b=0 $ two 10.32 kohm units, 3.2% over 2 Rin units for the longer effective window (tt)
-xrf0b M0 F0 VSS rppd w=2e-6 l=79.6e-6 b=0
-xrf1a S1 M1 VSS rppd w=2e-6 l=79.6e-6 b=0
-xrf1b M1 F1 VSS rppd w=2e-6 l=79.6e-6 b=0
-xrf2a S1 M2 VSS rppd w=2e-6 l=79.6e-6 b=0
-xrf2b M2 F2 VSS rppd w=2e-6 l=79.6e-6 b=0
-xrf3a S1 M3 VSS rppd w=2e-6 l=79.6e-6 b=0
-xrf3b M3 F3 VSS rppd w=2e-6 l=79.6e-6 b=0
+xrf0a S1 M0 VSS rppd w=2e-6 l=80.0e-6 b=0 $ two 10.37 kohm units for a charge width of 2593 ps, the middle of the three corners
+xrf0b M0 F0 VSS rppd w=2e-6 l=80.0e-6 b=0
+xrf1a S1 M1 VSS rppd w=2e-6 l=80.0e-6 b=0
+xrf1b M1 F1 VSS rppd w=2e-6 l=80.0e-6 b=0
+xrf2a S1 M2 VSS rppd w=2e-6 l=80.0e-6 b=0
+xrf2b M2 F2 VSS rppd w=2e-6 l=80.0e-6 b=0
+xrf3a S1 M3 VSS rppd w=2e-6 l=80.0e-6 b=0
+xrf3b M3 F3 VSS rppd w=2e-6 l=80.0e-6 b=0
 
 * WINDOW GATES
 * The driver gate is balanced (16u against 30u) so that its turn-off charge into F nearly cancels, and the

@@ -6,25 +6,10 @@ import sys
 
 import numpy as np
 
-from dewkay.mod_dc_post import ReadError, crossings, read_table, read_values
+from dewkay.mod_dc_post import (MIN_PERIODS, NUL_TOLERANCE, ReadError, nul_steps, read_table, read_values,
+                                whole_periods)
 
 AVERAGE_START = 0.4e-6        # 0.3 us after the bias has settled at the end of the supply ramp
-MIN_PERIODS = 3
-NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.36 mV
-PERIOD_RANGE = (35e-9, 45e-9) # the 25 MHz chopper clock
-
-
-def whole_periods(time, chopper, vdd, start):
-    """Rising chopper edges from start on; consecutive pairs bound whole periods."""
-    edges = crossings(time, chopper, vdd / 2, rising=True)
-    edges = edges[edges >= start]
-    if len(edges) < MIN_PERIODS + 1:
-        raise ReadError(f"{max(len(edges) - 1, 0)} whole chopper periods after {start * 1e6:.2f} us, "
-                        f"not {MIN_PERIODS}")
-    periods = np.diff(edges)
-    if periods.min() < PERIOD_RANGE[0] or periods.max() > PERIOD_RANGE[1]:
-        raise ReadError(f"chopper period {periods.min() * 1e9:.1f} to {periods.max() * 1e9:.1f} ns")
-    return edges
 
 
 def interval_mean(time, wave, start, end):
@@ -33,11 +18,6 @@ def interval_mean(time, wave, start, end):
     t = np.concatenate([[start], time[inside], [end]])
     v = np.concatenate([[np.interp(start, time, wave)], wave[inside], [np.interp(end, time, wave)]])
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
-
-
-def nul_steps(time, nul, edges):
-    """Change of NUL over each whole chopper period."""
-    return np.abs(np.diff(np.interp(edges, time, nul)))
 
 
 def offset_pct_fs(mean_difference, rin, rf, vdd, c1=0.0, change=0.0, span=1.0):

@@ -15,6 +15,9 @@ COUNT_END = 2.64e-6            # 192 counted cycles; the record runs one cycle l
 CYCLES = 192
 BIAS_TOLERANCE = 5e-3          # V on the op-amp bias net between 0.4 us and the end
 LOGIC_BAND = (0.2, 0.8)        # a read between these fractions of vdd is garbled
+MIN_PERIODS = 3
+NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.36 mV
+PERIOD_RANGE = (35e-9, 45e-9) # the 25 MHz chopper clock
 
 
 class ReadError(Exception):
@@ -80,6 +83,24 @@ def window_middles(time, window, vdd, start, end):
     return np.array(middles)
 
 
+def whole_periods(time, chopper, vdd, start):
+    """Rising chopper edges from start on; consecutive pairs bound whole periods."""
+    edges = crossings(time, chopper, vdd / 2, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < MIN_PERIODS + 1:
+        raise ReadError(f"{max(len(edges) - 1, 0)} whole chopper periods after {start * 1e6:.2f} us, "
+                        f"not {MIN_PERIODS}")
+    periods = np.diff(edges)
+    if periods.min() < PERIOD_RANGE[0] or periods.max() > PERIOD_RANGE[1]:
+        raise ReadError(f"chopper period {periods.min() * 1e9:.1f} to {periods.max() * 1e9:.1f} ns")
+    return edges
+
+
+def nul_steps(time, nul, edges):
+    """Change of NUL over each whole chopper period."""
+    return np.abs(np.diff(np.interp(edges, time, nul)))
+
+
 def read_bits(time, bit, at, vdd):
     """Logic values of a latched bit at the given instants; a mid-level read is an error."""
     level = np.interp(at, time, bit) / vdd
@@ -128,7 +149,7 @@ def analyse(table, values):
     for key in ("vdd", "dcin", "rfb1_ohm", "ib_start", "ib_end", "vrefn", "vrefp"):
         if key not in values:
             raise ReadError(f"value {key} is missing")
-    needed = ["time", "s1", "vcm"] + [f"{name}{k}" for k in range(PATHS)
+    needed = ["time", "s1", "vcm", "ch", "nul"] + [f"{name}{k}" for k in range(PATHS)
                                       for name in ("w", "bit", "d", "far", "sap", "san")]
     for name in needed:
         if name not in table:
@@ -138,6 +159,9 @@ def analyse(table, values):
     time, vdd = table["time"], values["vdd"]
     if time[0] > SETTLE_START or time[-1] < COUNT_END - SLOT:
         raise ReadError("record does not cover the counted cycles")
+    steps = nul_steps(time, table["nul"], whole_periods(time, table["ch"], vdd, COUNT_START - 45e-9))
+    if steps.max() > NUL_TOLERANCE:
+        raise ReadError(f"offset-nulling loop not settled: NUL moves {steps.max() * 1e3:.3f} mV in a chopper period")
 
     bits, margins_at, decisions, gate = [], [], [], []
     for k in range(PATHS):
@@ -170,7 +194,8 @@ def analyse(table, values):
                 bit_mean=float(np.mean(all_bits)),
                 decision_margin_ns=1e9 * decision_margin(margins_at, decisions),
                 gate_ohm=max(gate),
-                s1_offset_mv=1e3 * s1_offset)
+                s1_offset_mv=1e3 * s1_offset,
+                nul_step_mv=1e3 * float(steps.max()))
 
 
 def main(folder=None):

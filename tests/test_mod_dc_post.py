@@ -14,12 +14,14 @@ def test_crossings_direction_and_interpolation():
     assert post.crossings(time, wave, 0.25, rising=False) == pytest.approx([1.75])
 
 
-def frame_record(pattern, dcin=0.0, late=0.0, far_drop=0.01, ib_end=0.7, start=0.38e-6, end=2.66e-6):
+def frame_record(pattern, dcin=0.0, late=0.0, far_drop=0.01, ib_end=0.7, start=0.38e-6, end=2.66e-6, nul_drift=0.0):
     """Synthetic record: windows in slot k of each 10 ns frame, bits settled half a slot early."""
     time = np.arange(start, end, 5e-12)
     frame = np.floor(time / (4 * SLOT)).astype(int)
     slot = np.floor(time / SLOT).astype(int) % 4
     table = {"time": time, "s1": np.full_like(time, 0.6), "vcm": np.full_like(time, 0.6)}
+    table["ch"] = np.where(np.floor(time / (8 * SLOT)) % 2 == 0, VDD, 0.0)
+    table["nul"] = 0.5 + nul_drift * time / (16 * SLOT)
     for k in range(4):
         table[f"w{k}"] = np.where(slot == k, VDD, 0.0)
         decided = time - (k * SLOT - SLOT / 2 + late)
@@ -73,6 +75,17 @@ def test_gate_resistance_known_and_worst_in_both_orders():
     assert high == pytest.approx(20e3 * 0.02 / 0.58)
     # bit 0 drives the far end towards VREFP, so the drop is measured from above
     assert post.gate_resistance([1.19], [1.2], [0.6], 20e3) == pytest.approx(20e3 * 0.01 / 0.59)
+
+
+def test_unsettled_nulling_loop_fails_and_settled_passes():
+    pattern = pattern_with_mean(0.5)
+    assert post.analyse(*frame_record(pattern, nul_drift=0.4e-3))["nul_step_mv"] == pytest.approx(0.4, rel=1e-3)
+    with pytest.raises(post.ReadError, match="nulling"):
+        post.analyse(*frame_record(pattern, nul_drift=0.6e-3))
+    table, values = frame_record(pattern)
+    del table["nul"]
+    with pytest.raises(post.ReadError):
+        post.analyse(table, values)
 
 
 def test_analyse_synthetic_record():
