@@ -1,6 +1,10 @@
 PYTHON ?= python3
-# op-amp gain and unity gain from int1_ac and int2_ac at tt (schematic)
-OPAMPS := --gain 427 116 --ugb 365 304
+# Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, with the bias cell's
+# currents (schematic). The ota1 figures are those of the present ota1 in int1_ac with the bias cell in
+# place of the bench's ideal 20 uA.
+OPAMPS := --opamps tt 52.6 389 39.0 913 \
+          --opamps ss_cold 54.0 209 40.1 598 \
+          --opamps ff_hot 49.9 641 37.7 1247
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables loop demo test pytest signoff clean
@@ -12,7 +16,8 @@ tables:
 
 loop:
 	mkdir -p build
-	$(PYTHON) -m dewkay.loop $(OPAMPS) | tee build/loop.txt
+	$(PYTHON) -m dewkay.loop $(OPAMPS) > build/loop.txt
+	cat build/loop.txt
 
 # modulator at typical on a DC input and a short tone, with a plot
 demo:

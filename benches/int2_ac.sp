@@ -57,6 +57,8 @@ let supply = -i(vsup) * 1e6
 let ib2 = i(vib2) * 1e6
 echo "supply_ua = $&supply"
 echo "ib2_ua = $&ib2"
+let offset = (v(s2) - v(vcm)) * 1000
+echo "offset_mv = $&offset"
 
 * SATURATION MARGINS
 * Each margin is |VDS| - VDsat in mV. The diodes are left out because they cannot leave saturation.

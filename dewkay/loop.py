@@ -66,9 +66,10 @@ class Circuit:
     rfb1: float = 20e3
     c1: float = 1e-12
     rin2: float = 20e3
-    c2: float = 0.5e-12
+    c2: float = 1e-12
     rfb2: float = 118e3
     rz: float = 6.5e3
+    cz: float = 0.0           # across Rz, 0 for none
     gain1: float = 1000.0     # op-amp DC gains
     gain2: float = 1000.0
     gbw1: float = 500e6       # op-amp unity-gain frequencies, Hz
@@ -85,7 +86,7 @@ class Circuit:
         return k1 * g, k1 * g * tz + k2, k2 * tz
 
     def state_space(self):
-        """States vc1, v1, vc2, v2 (volts about VCM), inputs x and y, time in slots.
+        """States vc1, v1, vc2, v2 (volts about VCM) and vcz with Cz, inputs x and y, time in slots.
 
         Each op-amp is a single pole, dv/dt = -wp*v - gain*wp*vs, with its summing node
         solved from KCL. Resistors scale by rc_scale, capacitors stay.
@@ -106,32 +107,50 @@ class Circuit:
         n[1, 1] = -wp1 - self.gain1 * wp1
         n[1, 0] = self.gain1 * wp1
 
-        # second integrator: vs2 = (iin2 + (v2 - vc2)/rz)/(g2 + 1/rz), iin2 = v1/rin2 + vr*y/rfb2
-        den = g2 + 1 / rz
-        vs_state = np.array([0, 1 / rin2, -1 / rz, 1 / rz]) / den
-        vs_input = np.array([0, self.vr / rfb2]) / den
-        if_state = (np.array([0, 0, -1, 1]) - vs_state) / rz
-        if_input = -vs_input / rz
-        n[2] = if_state / c2
-        u[2] = if_input / c2
+        if self.cz == 0:
+            # second integrator: vs2 = (iin2 + (v2 - vc2)/rz)/(g2 + 1/rz), iin2 = v1/rin2 + vr*y/rfb2
+            den = g2 + 1 / rz
+            vs_state = np.array([0, 1 / rin2, -1 / rz, 1 / rz]) / den
+            vs_input = np.array([0, self.vr / rfb2]) / den
+            if_state = (np.array([0, 0, -1, 1]) - vs_state) / rz
+            if_input = -vs_input / rz
+            n[2] = if_state / c2
+            u[2] = if_input / c2
+            n[3] = -self.gain2 * wp2 * vs_state
+            n[3, 3] -= wp2
+            u[3] = -self.gain2 * wp2 * vs_input
+            return n, u
+
+        # second integrator with Cz: a fifth state vcz across Rz, vs2 = v2 - vcz - vc2,
+        # and the branch current into S2 is ib = g2*vs2 - iin2
+        cz = self.cz / TS
+        n = np.pad(n, ((0, 1), (0, 1)))
+        u = np.pad(u, ((0, 1), (0, 0)))
+        vs_state = np.array([0, 0, -1, 1, -1])
+        ib_state = g2 * vs_state - np.array([0, 1 / rin2, 0, 0, 0])
+        ib_input = np.array([0, -self.vr / rfb2])
+        n[2] = ib_state / c2
+        u[2] = ib_input / c2
+        n[4] = (ib_state - np.array([0, 0, 0, 0, 1 / rz])) / cz
+        u[4] = ib_input / cz
         n[3] = -self.gain2 * wp2 * vs_state
         n[3, 3] -= wp2
-        u[3] = -self.gain2 * wp2 * vs_input
         return n, u
 
     def half_slot(self):
         """Exact discretisation over half a slot with a constant input."""
         n, u = self.state_space()
-        big = np.zeros((6, 6))
-        big[:4, :4], big[:4, 4:] = n * 0.5, u * 0.5
+        size = len(n)
+        big = np.zeros((size + 2, size + 2))
+        big[:size, :size], big[:size, size:] = n * 0.5, u * 0.5
         e = linalg.expm(big)
-        return e[:4, :4], e[:4, 4:]
+        return e[:size, :size], e[:size, size:]
 
 
 def pulse_response(circuit, length=12):
     """-v2 at t = 1..length for a unit feedback pulse over [0.5, 1.5), sampled at integers."""
     phi, gam = circuit.half_slot()
-    state = np.zeros(4)
+    state = np.zeros(len(phi))
     out = []
     for half in range(2 * length):
         drive = 1.0 if half in (1, 2) else 0.0
@@ -169,7 +188,7 @@ def fit_inner_path(circuit, a, b, c, length=8):
 def simulate(circuit, x):
     """Bitstream (+1/-1) and integrator voltages at the sampling instants for input samples x."""
     phi, gam = circuit.half_slot()
-    state = np.zeros(4)
+    state = np.zeros(len(phi))
     y_old = -1.0
     bits = np.empty(len(x))
     v1 = np.empty(len(x))
@@ -234,52 +253,142 @@ def design(peak_gain=2.5, circuit=None):
 RC_SCALES = (0.82, 1.00, 1.20)
 SWING_LIMIT = 0.3   # V about VCM at 1.08 V
 
+# Each corner is checked at its own RC extreme (rppd and cap_cmim corners with rppd's temperature coefficient).
+CORNER_RC = {"tt": 1.00, "ss_cold": 1.20, "ff_hot": 0.82}
 
-def corners(circuit, vr=0.54):
-    return {scale: check(dataclasses.replace(circuit, rc_scale=scale, vr=vr)) for scale in RC_SCALES}
+
+# OP-AMP FIGURES PER CORNER
+
+@dataclasses.dataclass(frozen=True)
+class OpAmps:
+    gain1_db: float
+    ugb1_mhz: float
+    gain2_db: float
+    ugb2_mhz: float
+
+    def circuit(self, circuit):
+        return dataclasses.replace(circuit, gain1=10 ** (self.gain1_db / 20), gain2=10 ** (self.gain2_db / 20),
+                                   gbw1=self.ugb1_mhz * 1e6, gbw2=self.ugb2_mhz * 1e6)
 
 
-def choose(circuit=None, peaks=(2.5, 2.625, 2.75, 2.875, 3.0), vr=0.54):
-    """The peak gain whose worst in-band noise over RC is lowest with both swings in range."""
-    best = None
+IDEAL_OPAMPS = OpAmps(140.0, 1e8, 140.0, 1e8)
+
+
+def parse_opamps(entries):
+    """Corner table from entries of [corner, gain1_db, ugb1_mhz, gain2_db, ugb2_mhz]."""
+    table = {}
+    for entry in entries:
+        if len(entry) != 5:
+            raise ValueError(f"op-amp entry {entry} needs a corner and four figures")
+        corner, *text = entry
+        if corner not in CORNER_RC:
+            raise ValueError(f"unknown corner {corner!r}, expected one of {', '.join(CORNER_RC)}")
+        if corner in table:
+            raise ValueError(f"corner {corner} is given twice")
+        try:
+            figures = [float(value) for value in text]
+        except ValueError:
+            raise ValueError(f"op-amp figures of {corner} are not numbers: {' '.join(text)}") from None
+        if not all(np.isfinite(figures)) or min(figures) <= 0:
+            raise ValueError(f"op-amp figures of {corner} must be positive: {' '.join(text)}")
+        table[corner] = OpAmps(*figures)
+    missing = [corner for corner in CORNER_RC if corner not in table]
+    if missing:
+        raise ValueError(f"no op-amp figures for {', '.join(missing)}")
+    return table
+
+
+# CORNER CHECKS
+
+def corners(circuit, opamps, vr=0.54):
+    """Noise and swings for every corner's op-amps at every RC scale, keyed by (corner, rc_scale)."""
+    return {(corner, scale): check(dataclasses.replace(figures.circuit(circuit), rc_scale=scale, vr=vr))
+            for corner, figures in opamps.items() for scale in RC_SCALES}
+
+
+def worst(checks):
+    """Largest swing over every check, and largest in-band noise over each corner at its own RC."""
+    swing = max(max(c["swing1_v"], c["swing2_v"]) for c in checks.values())
+    noise = max(c["noise_dbfs"] for (corner, scale), c in checks.items() if CORNER_RC[corner] == scale)
+    return swing, noise
+
+
+NOISE_TIE_DB = 1.0
+
+
+def pick(results):
+    """The lowest peak gain whose worst noise is within NOISE_TIE_DB of the best, swings in range.
+
+    One 16384-sample record scatters by about a decibel, so a nearer winner is not trusted. The
+    lower peak gain is preferred because it puts less shaped noise at fs/2, where path mismatch
+    folds from.
+    """
+    usable = [r for r in results if r["swing"] <= SWING_LIMIT]
+    if not usable:
+        raise RuntimeError("no NTF in range keeps the integrator swings within VCM +/- 0.3 V")
+    best = min(r["worst"] for r in usable)
+    return min((r for r in usable if r["worst"] <= best + NOISE_TIE_DB), key=lambda r: r["peak"])
+
+
+def choose(opamps, circuit=None, peaks=(2.5, 2.625, 2.75, 2.875, 3.0), vr=0.54):
+    """The NTF and its Rfb2 and Rz, checked at every corner with that corner's op-amps.
+
+    Rfb2 and Rz are fitted with the typical op-amps, since one set of resistors serves every corner.
+    """
+    circuit = opamps["tt"].circuit(circuit or Circuit())
+    results = []
     for peak in peaks:
         result = design(peak, circuit)
-        checks = corners(result["chosen"], vr)
-        swing = max(max(c["swing1_v"], c["swing2_v"]) for c in checks.values())
-        worst = max(c["noise_dbfs"] for c in checks.values())
-        result.update(peak=peak, checks=checks, swing=swing, worst=worst)
-        if swing <= SWING_LIMIT and (best is None or worst < best["worst"]):
-            best = result
-    if best is None:
-        raise RuntimeError("no NTF in range keeps the integrator swings within VCM +/- 0.3 V")
-    return best
+        checks = corners(result["chosen"], opamps, vr)
+        swing, noise = worst(checks)
+        result.update(peak=peak, checks=checks, swing=swing, worst=noise)
+        results.append(result)
+    return pick(results)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--vr", type=float, default=0.54, help="Vr for the swing check (1.08 V supply)")
-    parser.add_argument("--gain", type=float, nargs=2, default=(1000.0, 1000.0), metavar=("OTA1", "OTA2"),
-                        help="op-amp DC gains (V/V)")
-    parser.add_argument("--ugb", type=float, nargs=2, default=(500.0, 1000.0), metavar=("OTA1", "OTA2"),
-                        help="op-amp unity-gain frequencies (MHz)")
-    args = parser.parse_args()
-    circuit = Circuit(gain1=args.gain[0], gain2=args.gain[1], gbw1=args.ugb[0] * 1e6, gbw2=args.ugb[1] * 1e6)
-    print(f"op-amps: gain {args.gain[0]:.0f} and {args.gain[1]:.0f}, unity gain {args.ugb[0]:.0f} and {args.ugb[1]:.0f} MHz")
-    result = choose(circuit, vr=args.vr)
+    parser.add_argument("--c2", type=float, default=1.0, help="C2 (pF)")
+    parser.add_argument("--cz", type=float, default=0.17, help="capacitor across Rz (pF), 0 for none")
+    parser.add_argument("--opamps", nargs=5, action="append", default=[], required=True,
+                        metavar=("CORNER", "GAIN1_DB", "UGB1_MHZ", "GAIN2_DB", "UGB2_MHZ"),
+                        help="op-amp DC gains and unity-gain frequencies of one corner, ota1 then ota2")
+    args = parser.parse_args(argv)
+    try:
+        opamps = parse_opamps(args.opamps)
+    except ValueError as error:
+        parser.error(str(error))
+
+    circuit = Circuit(c2=args.c2 * 1e-12, cz=args.cz * 1e-12)
+    result = choose(opamps, circuit, vr=args.vr)
     chosen = result["chosen"]
     a, b, c = result["a"], result["b"], result["c"]
+    print("| corner | RC scale | ota1 dB | ota1 MHz | ota2 dB | ota2 MHz |")
+    print("|---|---|---|---|---|---|")
+    for corner, figures in opamps.items():
+        print(f"| {corner} | {CORNER_RC[corner]:.2f} | {figures.gain1_db:.1f} | {figures.ugb1_mhz:.0f} | "
+              f"{figures.gain2_db:.1f} | {figures.ugb2_mhz:.0f} |")
+    print()
     print(f"NTF peak gain {result['peak']}: D = 1 {result['den'][1]:+.4f} z^-1 {result['den'][2]:+.4f} z^-2")
     print(f"B/A = {b / a:.4f}, C/A = {c / a:.4f}")
-    print(f"C2 = {chosen.c2 * 1e12:.2f} pF, Rin2 = {chosen.rin2 / 1e3:.1f} kohm")
+    print(f"C2 = {chosen.c2 * 1e12:.2f} pF, Cz = {chosen.cz * 1e12:.2f} pF, Rin2 = {chosen.rin2 / 1e3:.1f} kohm")
     print(f"ideal integrators: Rfb2 = {result['ideal'].rfb2 / 1e3:.1f} kohm, Rz = {result['ideal'].rz / 1e3:.2f} kohm")
-    print(f"with op-amps: Rfb2 = {chosen.rfb2 / 1e3:.1f} kohm, Rz = {chosen.rz / 1e3:.2f} kohm "
+    print(f"with the tt op-amps: Rfb2 = {chosen.rfb2 / 1e3:.1f} kohm, Rz = {chosen.rz / 1e3:.2f} kohm "
           f"(worst pulse-response error {100 * result['residual']:.2f}%)")
-    reference = corners(design(None, circuit)["chosen"], args.vr)
-    print("| RC scale | noise dBFS | OUT1 swing mV | OUT2 swing mV | (1-z^-1)^2 noise dBFS |")
-    print("|---|---|---|---|---|")
-    for scale, got in result["checks"].items():
-        print(f"| {scale:.2f} | {got['noise_dbfs']:.1f} | {1e3 * got['swing1_v']:.0f} | "
-              f"{1e3 * got['swing2_v']:.0f} | {reference[scale]['noise_dbfs']:.1f} |")
+    print()
+
+    ideal_opamps = {corner: IDEAL_OPAMPS for corner in opamps}
+    reference = corners(result["ideal"], ideal_opamps, args.vr)
+    print("| corner | RC scale | noise dBFS | OUT1 swing mV | OUT2 swing mV | ideal op-amps, noise dBFS |")
+    print("|---|---|---|---|---|---|")
+    for (corner, scale), got in result["checks"].items():
+        mark = " (own)" if CORNER_RC[corner] == scale else ""
+        print(f"| {corner} | {scale:.2f}{mark} | {got['noise_dbfs']:.1f} | {1e3 * got['swing1_v']:.0f} | "
+              f"{1e3 * got['swing2_v']:.0f} | {reference[(corner, scale)]['noise_dbfs']:.1f} |")
+    print()
+    print(f"worst noise at the corners' own RC {result['worst']:.1f} dBFS, largest swing {1e3 * result['swing']:.0f} mV "
+          f"(limit {1e3 * SWING_LIMIT:.0f} mV)")
 
 
 if __name__ == "__main__":
