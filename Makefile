@@ -16,7 +16,7 @@ tables:
 
 loop:
 	mkdir -p build
-	$(PYTHON) -m dewkay.loop $(OPAMPS) > build/loop.txt
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.loop $(OPAMPS) > build/loop.txt
 	cat build/loop.txt
 
 # modulator at typical on a DC input and a short tone, with a plot

@@ -11,7 +11,7 @@ xrin2a IN N1 VSS rppd w=1e-6 l=38.65e-6 b=0 $ two 10 kohm units make Rin2
 xrin2b N1 S2 VSS rppd w=1e-6 l=38.65e-6 b=0
 xc2 S2 Z cap_cmim w=25.79e-6 l=25.79e-6 $ 1 pF, halves Rz and the pole it makes with the capacitance on S2
 xrz Z OUT2 VSS rppd w=0.5e-6 l={rz_len} b=0
-xcz Z OUT2 cap_cmim w=10.63e-6 l=10.63e-6 $ 0.17 pF lead across Rz, cancels part of the same pole
+xcz Z OUT2 cap_cmim w=10.63e-6 l=10.63e-6 $ 0.17 pF lead across Rz, cancels part of the same pole, in the make loop fit
 
 * FEEDBACK RESISTORS
 * Rfb2 and Rz are kept 0.5 um wide to hold down the poly capacitance on S2, which forms a pole with Rz.

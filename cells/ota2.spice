@@ -18,12 +18,12 @@ xm3 X1 X1 VDD VDD sg13_lv_pmos w=14u l=0.13u ng=3 as=2.707p ad=2.707p ps=19.83u 
 xm4 X2 X1 VDD VDD sg13_lv_pmos w=14u l=0.13u ng=3 as=2.707p ad=2.707p ps=19.83u pd=19.83u
 
 * OUTPUT STAGE
-xm5 OUT X2 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20 as=15.31p ad=13.92p ps=112u pd=101.8u $ density of xm4 plus 8% to centre the offset over the corners
+xm5 OUT X2 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20 as=15.31p ad=13.92p ps=112u pd=101.8u $ 7% over the density of xm4, centres the offset over the corners
 xm6 OUT NB VSS VSS sg13_lv_nmos w=96u l=0.25u ng=32 as=14.79p ad=13.92p ps=111.9u pd=105.3u $ 32 x IB, 390 uA at ss_cold for the output pole with four comparators
 
 * COMPENSATION
-xrc X2 CM VSS rppd w=2e-6 l=4.17e-6 b=0 $ about 570 ohm, cancels the output pole at the load of OUT2
-xcc CM OUT cap_cmim w=8.75e-6 l=8.75e-6 $ 0.115 pF, unity gain near 610 MHz at ss_cold
+xrc X2 CM VSS rppd w=2e-6 l=4.17e-6 b=0 $ about 570 ohm, zero on the output pole, gm1 x Rc near 0.4 leaves the floor of |A| at -7 dB
+xcc CM OUT cap_cmim w=8.75e-6 l=8.75e-6 $ 0.115 pF, unity gain near 600 MHz at ss_cold
 
 * WIRING
 xw1 X2 VSS cparasitic c=5f

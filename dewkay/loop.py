@@ -216,24 +216,35 @@ def inband_noise_db(bits, osr=64, tone_bins=3):
     return 10 * np.log10(noise / full_scale)
 
 
-def tone(n=16384, skip=0, amplitude_dbfs=-6.0, freq=500e3):
+def tone(n=16384, skip=0, amplitude_dbfs=-6.0, freq=500e3, phase=0.0):
     """Sine with an odd whole number of cycles in n samples, preceded by skip samples."""
     cycles = max(1, round(freq * n * TS))
     if cycles % 2 == 0:
         cycles += 1
     index = np.arange(-skip, n)
-    return 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * cycles * index / n)
+    return 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * cycles * index / n + phase)
+
+
+TONE_PHASES = 4
 
 
 def check(circuit, n=16384):
-    """In-band noise with a -6 dBFS tone and the integrator swings (tone and DC at +/-0.75 FS)."""
+    """In-band noise with a -6 dBFS tone and the integrator swings (tone and DC at +/-0.75 FS).
+
+    One record of a one-bit loop scatters by a decibel or two with the smallest change of a value,
+    so the noise power is averaged over records at TONE_PHASES start phases of the tone.
+    """
     skip = 256
-    bits, v1, v2 = simulate(circuit, tone(n, skip))
-    swing1, swing2 = np.max(np.abs(v1[skip:])), np.max(np.abs(v2[skip:]))
+    noise = []
+    swing1 = swing2 = 0.0
+    for k in range(TONE_PHASES):
+        bits, v1, v2 = simulate(circuit, tone(n, skip, phase=np.pi * k / TONE_PHASES))
+        noise.append(10 ** (inband_noise_db(bits[skip:]) / 10))
+        swing1, swing2 = max(swing1, np.max(np.abs(v1[skip:]))), max(swing2, np.max(np.abs(v2[skip:])))
     for level in (-0.75, 0.75):
         _, d1, d2 = simulate(circuit, np.full(4096, level))
         swing1, swing2 = max(swing1, np.max(np.abs(d1[200:]))), max(swing2, np.max(np.abs(d2[200:])))
-    return dict(noise_dbfs=inband_noise_db(bits[skip:]), swing1_v=swing1, swing2_v=swing2)
+    return dict(noise_dbfs=10 * np.log10(np.mean(noise)), swing1_v=swing1, swing2_v=swing2)
 
 
 def design(peak_gain=2.5, circuit=None):
@@ -379,8 +390,8 @@ def main(argv=None):
     print()
 
     ideal_opamps = {corner: IDEAL_OPAMPS for corner in opamps}
-    reference = corners(result["ideal"], ideal_opamps, args.vr)
-    print("| corner | RC scale | noise dBFS | OUT1 swing mV | OUT2 swing mV | ideal op-amps, noise dBFS |")
+    reference = corners(dataclasses.replace(result["ideal"], cz=0.0), ideal_opamps, args.vr)
+    print("| corner | RC scale | noise dBFS | OUT1 swing mV | OUT2 swing mV | ideal integrators, noise dBFS |")
     print("|---|---|---|---|---|---|")
     for (corner, scale), got in result["checks"].items():
         mark = " (own)" if CORNER_RC[corner] == scale else ""
