@@ -330,9 +330,9 @@ NOISE_TIE_DB = 1.0
 def pick(results):
     """The lowest peak gain whose worst noise is within NOISE_TIE_DB of the best, swings in range.
 
-    One 16384-sample record scatters by about a decibel, so a nearer winner is not trusted. The
-    lower peak gain is preferred because it puts less shaped noise at fs/2, where path mismatch
-    folds from.
+    The averaged noise still moves by about half a decibel with a small change of a value, so a
+    nearer winner is not trusted. The lower peak gain is preferred because it puts less shaped
+    noise at fs/2, where path mismatch folds from.
     """
     usable = [r for r in results if r["swing"] <= SWING_LIMIT]
     if not usable:
