@@ -2,9 +2,9 @@ PYTHON ?= python3
 # Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, with the bias cell's
 # currents (schematic). The ota1 figures are those of the present ota1 in int1_ac with the bias cell in
 # place of the bench's ideal 20 uA.
-OPAMPS := --opamps tt 52.6 389 39.0 913 \
-          --opamps ss_cold 54.0 209 40.1 598 \
-          --opamps ff_hot 49.9 641 37.7 1247
+OPAMPS := --opamps tt 52.6 389 39.0 892 \
+          --opamps ss_cold 54.0 209 40.1 589 \
+          --opamps ff_hot 49.9 641 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables loop demo test pytest signoff clean

@@ -45,6 +45,7 @@ xc0 VDDC 0 CK OUT2 VCM Q0 QB0 comparator
 xc1 VDDC 0 CK OUT2 VCM Q1 QB1 comparator
 xc2 VDDC 0 CK OUT2 VCM Q2 QB2 comparator
 xc3 VDDC 0 CK OUT2 VCM Q3 QB3 comparator
+xwout2 OUT2 0 cparasitic c=15f $ top-level OUT2 wire, as in dewkay
 
 * BENCH ELEMENTS
 rbig S2 OUT2 100k $ DC path across C2 for the operating point

@@ -1,17 +1,17 @@
 .subckt int2 VDD VSS IB VCM IN S2 OUT2 E0 E1 E2 E3 W0 W1 W2 W3 WB0 WB1 WB2 WB3
 
 * LOOP VALUES
-.param rfb2_len=230.3e-6 $ Rfb2 = 117.1 kohm, make loop
-.param rz_len=3.525e-6 $ Rz = 1.93 kohm, make loop
+.param rfb2_len=223.0e-6 $ Rfb2 = 113.4 kohm, make loop
+.param rz_len=7.078e-6 $ Rz = 3.73 kohm, make loop
 
 xota VDD VSS IB VCM S2 OUT2 ota2
 
 * INPUT AND INTEGRATING NETWORK
 xrin2a IN N1 VSS rppd w=1e-6 l=38.65e-6 b=0 $ two 10 kohm units make Rin2
 xrin2b N1 S2 VSS rppd w=1e-6 l=38.65e-6 b=0
-xc2 S2 Z cap_cmim w=25.79e-6 l=25.79e-6 $ 1 pF, halves Rz and the pole it makes with the capacitance on S2
+xc2 S2 Z cap_cmim w=18.24e-6 l=18.24e-6 $ 0.5 pF, keeps OUT2 within 0.3 V of VCM at RC 0.82
 xrz Z OUT2 VSS rppd w=0.5e-6 l={rz_len} b=0
-xcz Z OUT2 cap_cmim w=10.63e-6 l=10.63e-6 $ 0.17 pF lead across Rz, cancels part of the same pole, in the make loop fit
+xcz Z OUT2 cap_cmim w=7.74e-6 l=7.74e-6 $ 0.09 pF lead across Rz against the pole of Rz with the S2 capacitance, in the make loop fit
 
 * FEEDBACK RESISTORS
 * Rfb2 and Rz are kept 0.5 um wide to hold down the poly capacitance on S2, which forms a pole with Rz.

@@ -66,7 +66,7 @@ class Circuit:
     rfb1: float = 20e3
     c1: float = 1e-12
     rin2: float = 20e3
-    c2: float = 1e-12
+    c2: float = 0.5e-12
     rfb2: float = 118e3
     rz: float = 6.5e3
     cz: float = 0.0           # across Rz, 0 for none
@@ -360,8 +360,8 @@ def choose(opamps, circuit=None, peaks=(2.5, 2.625, 2.75, 2.875, 3.0), vr=0.54):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--vr", type=float, default=0.54, help="Vr for the swing check (1.08 V supply)")
-    parser.add_argument("--c2", type=float, default=1.0, help="C2 (pF)")
-    parser.add_argument("--cz", type=float, default=0.17, help="capacitor across Rz (pF), 0 for none")
+    parser.add_argument("--c2", type=float, default=0.5, help="C2 (pF)")
+    parser.add_argument("--cz", type=float, default=0.09, help="capacitor across Rz (pF), 0 for none")
     parser.add_argument("--opamps", nargs=5, action="append", default=[], required=True,
                         metavar=("CORNER", "GAIN1_DB", "UGB1_MHZ", "GAIN2_DB", "UGB2_MHZ"),
                         help="op-amp DC gains and unity-gain frequencies of one corner, ota1 then ota2")
