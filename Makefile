@@ -1,8 +1,11 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-# op-amp gain and unity gain from int1_ac and int2_ac at tt (schematic)
-OPAMPS := --gain 427 116 --ugb 365 304
+# Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, from int1_ac and int2_ac
+# with the bias cell's currents (schematic)
+OPAMPS := --opamps tt 77.1 544 39.0 892 \
+          --opamps ss_cold 81.0 326 40.1 589 \
+          --opamps ff_hot 65.4 787 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables loop demo tone crossings test pytest signoff clean
@@ -14,7 +17,8 @@ tables:
 
 loop:
 	mkdir -p build
-	$(PYTHON) -m dewkay.loop $(OPAMPS) | tee build/loop.txt
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.loop $(OPAMPS) > build/loop.txt
+	cat build/loop.txt
 
 # modulator at typical on a DC input and a short tone, with a plot
 demo:
