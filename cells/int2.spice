@@ -1,8 +1,8 @@
 .subckt int2 VDD VSS IB VCM IN S2 OUT2 E0 E1 E2 E3 W0 W1 W2 W3 WB0 WB1 WB2 WB3
 
 * LOOP VALUES
-.param rfb2_len=223.0e-6 $ Rfb2 = 113.4 kohm, make loop
-.param rz_len=7.078e-6 $ Rz = 3.73 kohm, make loop
+.param rfb2_len=216.5e-6 $ Rfb2 = 110.1 kohm, make loop
+.param rz_len=7.010e-6 $ Rz = 3.70 kohm, make loop
 
 xota VDD VSS IB VCM S2 OUT2 ota2
 
