@@ -11,10 +11,21 @@ xwout1 OUT1 VSS cparasitic c=10f
 xwout2 OUT2 VSS cparasitic c=15f
 
 * COMPARATORS
-xcmp0 VDD VSS C0 OUT2 VCM BIT0 QB0 comparator
-xcmp1 VDD VSS C1 OUT2 VCM BIT1 QB1 comparator
-xcmp2 VDD VSS C2 OUT2 VCM BIT2 QB2 comparator
-xcmp3 VDD VSS C3 OUT2 VCM BIT3 QB3 comparator
+* Each comparator's VCM input sees about the source impedance that OUT2 shows at 0.5 to 2 GHz (160 to
+* 195 ohm with some 200 fF), so the kickback of its clock edge reaches both inputs alike. With VCM stiff,
+* the kick landed on OUT2 alone, and one decision on 3.6 mV took 1.44 ns at ss_cold.
+xcmp0 VDD VSS C0 OUT2 VN0 BIT0 QB0 comparator
+xrvn0 VCM VN0 VSS rppd w=2e-6 l=1.2e-6 b=0 $ about 190 ohm
+xcvn0 VN0 VSS cap_cmim w=10.8e-6 l=10.8e-6 $ 175 fF, the OUT2 load less one comparator input
+xcmp1 VDD VSS C1 OUT2 VN1 BIT1 QB1 comparator
+xrvn1 VCM VN1 VSS rppd w=2e-6 l=1.2e-6 b=0
+xcvn1 VN1 VSS cap_cmim w=10.8e-6 l=10.8e-6
+xcmp2 VDD VSS C2 OUT2 VN2 BIT2 QB2 comparator
+xrvn2 VCM VN2 VSS rppd w=2e-6 l=1.2e-6 b=0
+xcvn2 VN2 VSS cap_cmim w=10.8e-6 l=10.8e-6
+xcmp3 VDD VSS C3 OUT2 VN3 BIT3 QB3 comparator
+xrvn3 VCM VN3 VSS rppd w=2e-6 l=1.2e-6 b=0
+xcvn3 VN3 VSS cap_cmim w=10.8e-6 l=10.8e-6
 
 * REFERENCE DRIVERS
 xdrive0 VREFP VREFN VSS BIT0 D0 refdrv

@@ -18,6 +18,8 @@ LOGIC_BAND = (0.2, 0.8)        # a read between these fractions of vdd is garble
 MIN_PERIODS = 3
 NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.36 mV
 PERIOD_RANGE = (35e-9, 45e-9) # the 25 MHz chopper clock
+DRIFT_PERIODS = 8
+NUL_DRIFT_TOLERANCE = 2e-3     # V between the first and last eight chopper periods of the modulator record
 
 
 class ReadError(Exception):
@@ -96,6 +98,19 @@ def whole_periods(time, chopper, vdd, start):
     return edges
 
 
+def nul_drift(time, nul, edges):
+    """Mean NUL over the last eight whole chopper periods less that over the first eight.
+
+    In the modulator NUL takes random steps of up to about 1 mV from one period to the next, and its
+    eight-period mean wanders by about 1 mV at ss_cold, so a settled loop is told by the drift of that mean.
+    """
+    if len(edges) < 2 * DRIFT_PERIODS + 1:
+        raise ReadError(f"{len(edges) - 1} whole chopper periods, not {2 * DRIFT_PERIODS}")
+    first = (time >= edges[0]) & (time < edges[DRIFT_PERIODS])
+    last = (time >= edges[-1 - DRIFT_PERIODS]) & (time < edges[-1])
+    return float(np.mean(nul[last]) - np.mean(nul[first]))
+
+
 def nul_steps(time, nul, edges):
     """Change of NUL over each whole chopper period."""
     return np.abs(np.diff(np.interp(edges, time, nul)))
@@ -159,9 +174,9 @@ def analyse(table, values):
     time, vdd = table["time"], values["vdd"]
     if time[0] > SETTLE_START or time[-1] < COUNT_END - SLOT:
         raise ReadError("record does not cover the counted cycles")
-    steps = nul_steps(time, table["nul"], whole_periods(time, table["ch"], vdd, COUNT_START - 45e-9))
-    if steps.max() > NUL_TOLERANCE:
-        raise ReadError(f"offset-nulling loop not settled: NUL moves {steps.max() * 1e3:.3f} mV in a chopper period")
+    drift = nul_drift(time, table["nul"], whole_periods(time, table["ch"], vdd, COUNT_START - 45e-9))
+    if abs(drift) > NUL_DRIFT_TOLERANCE:
+        raise ReadError(f"offset-nulling loop not settled: NUL drifts {drift * 1e3:.3f} mV over the counted cycles")
 
     bits, margins_at, decisions, gate = [], [], [], []
     for k in range(PATHS):
@@ -195,7 +210,7 @@ def analyse(table, values):
                 decision_margin_ns=1e9 * decision_margin(margins_at, decisions),
                 gate_ohm=max(gate),
                 s1_offset_mv=1e3 * s1_offset,
-                nul_step_mv=1e3 * float(steps.max()))
+                nul_drift_mv=1e3 * drift)
 
 
 def main(folder=None):

@@ -79,9 +79,12 @@ def test_gate_resistance_known_and_worst_in_both_orders():
 
 def test_unsettled_nulling_loop_fails_and_settled_passes():
     pattern = pattern_with_mean(0.5)
-    assert post.analyse(*frame_record(pattern, nul_drift=0.4e-3))["nul_step_mv"] == pytest.approx(0.4, rel=1e-3)
-    with pytest.raises(post.ReadError, match="nulling"):
-        post.analyse(*frame_record(pattern, nul_drift=0.6e-3))
+    # 0.04 mV a chopper period over the 41 periods between the centres of the first and last eight
+    assert post.analyse(*frame_record(pattern, nul_drift=0.04e-3))["nul_drift_mv"] == pytest.approx(1.64, rel=0.02)
+    assert post.analyse(*frame_record(pattern, nul_drift=-0.04e-3))["nul_drift_mv"] == pytest.approx(-1.64, rel=0.02)
+    for drift in (0.06e-3, -0.06e-3):
+        with pytest.raises(post.ReadError, match="nulling"):
+            post.analyse(*frame_record(pattern, nul_drift=drift))
     table, values = frame_record(pattern)
     del table["nul"]
     with pytest.raises(post.ReadError):
