@@ -6,9 +6,15 @@ Comparator decision delay at 5 mV overdrive
 vdd vdd 0 {vdd}
 vlcm lcm 0 {vdd/2}
 
-* CLOCK
+* CLOCK THROUGH THE CLOCK GENERATOR'S DRIVER
+* The last two stages of clkgen's C_k path, at its sizes, give CK the edge it has in the modulator.
 vck cks 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-rck cks ck 50
+rck cks cka 50
+xmpl ckl cka vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmnl ckl cka 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmpc ck ckl vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xmnc ck ckl 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xwck ck 0 cparasitic c=10f
 
 * INPUTS
 vinn inns 0 {vdd/2}

@@ -29,3 +29,24 @@ With the largest step set to 100 ps (it had defaulted to the 20 ps output step),
 - What was tried on that piece (tt, other runs beside it): KLU instead of the sparse solver saved 8% and a looser vntol and abstol nothing. trtol = 12, 20 and 40 gave 7172, 5979 and 4341 time points, and trapezoidal integration with trtol = 20 gave 4108.
 - Fix: the modulator records (mod_dc, mod_tone, mod_overload) keep gear integration with reltol = 1e-3 and set trtol = 40. The whole mod_dc run at tt and +0.5 FS then took 8.0 minutes of one thread with the machine loaded.
 - Check against reltol = 1e-4 (tt, +0.5 FS, the circuit of the first landing, trtol left at its default, 100 ps largest step): the bitstream mean was 0.75260 (0.52% FS) in 31.6 minutes, against 0.75000 (0.00% FS) for both reltol = 1e-3 runs with trtol = 7 and with trtol = 40. The three bit sequences part within the settling cycles, so only their means can be compared, and 2 counts of 768 is the size of the counting error itself.
+
+## Nulling loop judged by single steps of NUL
+
+The first settling check in the mod_dc post script failed every run on the change of NUL over single chopper periods (0.5 mV, the limit that int1_offset uses with int1 alone). In the modulator NUL takes random steps of up to 1.1 mV from one period to the next at tt, with no trend, because the auxiliary path sees what is left of the shaped noise at S1 after its filter.
+
+- Fix: the post script compares the mean of NUL over the first eight whole chopper periods of the counted record with that over the last eight, and fails the run above 2 mV. tt at -0.5 FS drifts 0.2 mV. The first merged ota1 drifted 3.4 to 4.8 mV at ss_cold, with S1 moving from -0.4 to -1.0 mV against VCM, and is failed by the check.
+
+## Nulling loop too weak at ss_cold
+
+With the first merged ota1, the nulling loop at ss_cold was still moving after 2.6 us in mod_dc (NUL drift 3.8 mV at -0.5 FS) and int1_offset read 1.56% FS with S1 0.72 mV below VCM (one nominal run each, schematic).
+
+- Cause: the chopper switches were 0.5 um transmission gates at VCM, and at 1.08 V and -40 C both halves sit near threshold, so the auxiliary inputs hardly follow the chopper and the loop gain collapses.
+- Fix: NMOS 2u and PMOS 4u in both choppers. int1_offset at ss_cold then read 1.02% FS with S1 at -0.21 mV, and at tt 0.010% and at ff_hot -0.50% FS against 0.026% and -0.49% before (one nominal run each). mod_dc at ss_cold and -0.5 FS drifted 0.9 mV and held S1 between -0.2 and -0.5 mV.
+- Open: the residual at ss_cold includes the window charge of a one against a zero (clocking notes), which int1_offset counts because its windows run with the pattern 1, 0, 1, 0.
+
+## Late decision from comparator kickback
+
+At ss_cold and -0.5 FS one decision in 768 reached its reference driver 29 ps after its window opened (decision_margin -0.029 ns). OUT2 was 3.6 mV above VCM at the sampling instant, yet the StrongARM took 1.44 ns to resolve, where comp_delay gives 0.65 ns at 5 mV. The next latest decision in that run had 0.52 ns to spare.
+
+- Cause: the clock edge of a StrongARM pulls both its inputs through the input pair's gate-drain capacitance. VCM is held by 2.3 pF and its source, but OUT2 shows 160 to 195 ohm between 0.5 and 2 GHz (an .ac run of int2 at ss_cold), so the kick of 15 to 20 mV landed on OUT2 alone and became a differential input of the size of the signal.
+- Fix: each comparator takes VCM through about 190 ohm with 175 fF to VSS, so its two inputs see about the same source and the kick is common mode. Two runs at ss_cold with it gave 0.417 ns at +0.5 FS and 0.215 ns at -0.5 FS (0.377 and -0.029 ns without). A late decision on an input within a fraction of a millivolt of zero can still occur, because the StrongARM's regeneration time grows as the input falls. The design has about 0.5 ns in hand for a 3.6 mV input at ss_cold, and the tail below that is not measured.
