@@ -1,13 +1,10 @@
 """DC error of the first integrator from one int1_offset run, in % of full scale."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from dewkay.mod_dc_post import (MIN_PERIODS, NUL_TOLERANCE, ReadError, nul_steps, read_table, read_values,
-                                whole_periods)
+from dewkay.mod_dc_post import MIN_PERIODS, NUL_TOLERANCE, ReadError, nul_steps, run_post, whole_periods
 
 AVERAGE_START = 0.4e-6        # 0.3 us after the bias has settled at the end of the supply ramp
 
@@ -56,15 +53,7 @@ def analyse(table, values, start=AVERAGE_START):
 
 
 def main(folder=None):
-    folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = analyse(read_table(folder / "int1_offset.txt"), read_values(folder / "int1_offset.values"))
-    except ReadError as error:
-        print(f"int1_offset post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("int1_offset", analyse, folder)
 
 
 if __name__ == "__main__":

@@ -213,16 +213,21 @@ def analyse(table, values):
                 nul_drift_mv=1e3 * drift)
 
 
-def main(folder=None):
+def run_post(bench, analyse_record, folder=None):
+    """Analyse BENCH.txt and BENCH.values of one run folder and print its figures; 1 when unreadable."""
     folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
-        result = analyse(read_table(folder / "mod_dc.txt"), read_values(folder / "mod_dc.values"))
+        result = analyse_record(read_table(folder / f"{bench}.txt"), read_values(folder / f"{bench}.values"))
     except ReadError as error:
-        print(f"mod_dc post: {error}", file=sys.stderr)
+        print(f"{bench} post: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(folder=None):
+    return run_post("mod_dc", analyse, folder)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 """Recovery of the bitstream mean after a +/-1.5 FS overload, and the integrator swings during it."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
@@ -59,16 +57,7 @@ def analyse(table, values):
 
 
 def main(folder=None):
-    folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = analyse(mod_dc_post.read_table(folder / "mod_overload.txt"),
-                         mod_dc_post.read_values(folder / "mod_overload.values"))
-    except mod_dc_post.ReadError as error:
-        print(f"mod_overload post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return mod_dc_post.run_post("mod_overload", analyse, folder)
 
 
 if __name__ == "__main__":
