@@ -51,33 +51,32 @@ let settle_held_ns = touth * 1e9
 if settle_ramp_ns lt 0
   let settle_ramp_ns = 0
 end
+
+* A copy stuck near zero current reads as the whole record, so the row fails on a figure.
+let record_ns = time[last] * 1e9
+if ib1_ua lt 5 or ib2_ua lt 5
+  echo "ramped bias stuck near zero current"
+  let settle_ramp_ns = record_ns - 50
+end
+if ib1_held_ua lt 5 or ib2_held_ua lt 5
+  echo "bias released from the zero state stays near zero current"
+  let settle_held_ns = record_ns
+end
 let settle_ns = settle_ramp_ns
 if settle_held_ns gt settle_ns
   let settle_ns = settle_held_ns
 end
 
-* Both copies must reach the same running state.
+* Both running copies must reach the same state.
 let mismatch = abs(ib1_held_ua - ib1_ua) / ib1_ua
-if ib1_ua lt 5 or ib2_ua lt 5
-  echo "Error: ramped bias stuck near zero current"
+if settle_ns lt record_ns - 50 and mismatch gt 0.02
+  echo "Error: ramped and released copies settle to different currents"
 else
-  if ib1_held_ua lt 5 or ib2_held_ua lt 5
-    echo "Error: bias released from the zero state stays near zero current"
-  else
-    if tout gt 1.3e-6 or touth gt 1.3e-6
-      echo "Error: bias current never settles"
-    else
-      if mismatch gt 0.02
-        echo "Error: ramped and released copies settle to different currents"
-      else
-        echo "settle_ns = $&settle_ns"
-        echo "settle_ramp_ns = $&settle_ramp_ns"
-        echo "settle_held_ns = $&settle_held_ns"
-        echo "ib1_ua = $&ib1_ua"
-        echo "ib2_ua = $&ib2_ua"
-      end
-    end
-  end
+  echo "settle_ns = $&settle_ns"
+  echo "settle_ramp_ns = $&settle_ramp_ns"
+  echo "settle_held_ns = $&settle_held_ns"
+  echo "ib1_ua = $&ib1_ua"
+  echo "ib2_ua = $&ib2_ua"
 end
 .endc
 

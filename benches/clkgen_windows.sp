@@ -29,7 +29,7 @@ xwchb chb 0 cparasitic c=20f
 
 * BIAS AND INTEGRATORS
 xbias vdda 0 ib1 ib2 bias
-xint1 vdda 0 ib1 vcm vin s1 out1 d0 d1 d2 d3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 int1
+xint1 vdda 0 ib1 vcm vin s1 out1 d0 d1 d2 d3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 ch chb int1
 xint2 vdda 0 ib2 vcm out1 s2 out2 e0 e1 e2 e3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 int2
 xwout1 out1 0 cparasitic c=10f
 xwout2 out2 0 cparasitic c=15f

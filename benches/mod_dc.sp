@@ -31,8 +31,8 @@ save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VRE
 + xdut.xcmp0.op xdut.xcmp0.on xdut.xcmp1.op xdut.xcmp1.on
 + xdut.xcmp2.op xdut.xcmp2.on xdut.xcmp3.op xdut.xcmp3.on
 
-* trtol raised from 7 to 40 halves the time points. Its check against reltol = 1e-4 is in the modulator notes.
-option trtol=40
+* trtol raised from 7 to 20 cuts the time points by a third. Its check against reltol = 1e-4 is in the modulator notes.
+option trtol=20
 tran 20p 2.65u 0.38u 100p
 let vdd = v(vddref)[0]
 let dcin = v(dcinref)[0]

@@ -18,8 +18,8 @@ set wr_singlescale
 set wr_vecnames
 save v(vddref) VCM xdut.out1 xdut.out2 xdut.w0 xdut.w1 xdut.w2 xdut.w3 BIT0 BIT1 BIT2 BIT3
 
-* trtol raised from 7 to 40 halves the time points. Its check against reltol = 1e-4 is in the modulator notes.
-option trtol=40
+* trtol raised from 7 to 20 cuts the time points by a third. Its check against reltol = 1e-4 is in the modulator notes.
+option trtol=20
 tran 20p 4.01u 0.7u 100p
 let vdd = v(vddref)[0]
 echo "vdd = $&vdd" > mod_overload.values

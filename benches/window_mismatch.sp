@@ -22,7 +22,7 @@ rclk clks clk 50
 xdut vdd 0 clk w0 w1 w2 w3 wb0 wb1 wb2 wb3 c0 c1 c2 c3 dclk ch chb clkgen
 xwdclk dclk 0 cparasitic c=20f
 xbias vdda 0 ib1 ib2 bias
-xint1 vdda 0 ib1 vcm vin s1 out1 d0 d1 d2 d3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 int1
+xint1 vdda 0 ib1 vcm vin s1 out1 d0 d1 d2 d3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 ch chb int1
 xint2 vdda 0 ib2 vcm out1 s2 out2 e0 e1 e2 e3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 int2
 xrdc1 s1 out1 0 rppd w=0.5e-6 l=198e-6 b=0
 xrdc2 s2 out2 0 rppd w=0.5e-6 l=198e-6 b=0
@@ -52,7 +52,7 @@ vp1 dr dr1 0
 vp2 dr dr2 0
 vp3 dr dr3 0
 vopen wopen 0 {vdd}
-xres vdda 0 ibr1 s1r s1r s1r outr dr0 dr1 dr2 dr3 wopen wopen wopen wopen 0 0 0 0 int1
+xres vdda 0 ibr1 s1r s1r s1r outr dr0 dr1 dr2 dr3 wopen wopen wopen wopen 0 0 0 0 ch chb int1
 
 .control
 save time v(vsrc) v(w0) v(w1) v(w2) v(w3) v(wb0) v(wb1) v(wb2) v(wb3)

@@ -40,8 +40,9 @@ With 10u/5u output inverters the worst window edge (WB falling) took 161 ps from
 
 With xms3's gate tied to VSS, bias_startup still settled in 263.75 ns at ss_cold against the 300 ns row. The testbench ramped the supply over 50 ns and nothing else, and the ramp couples enough charge into the core to start it without the start-up branch.
 
-- Fix: the testbench now also holds a second copy of the bias cell at full supply with nb at VSS and pb at VDD, and releases it at time zero. It prints both settling times (settle_ramp_ns, settle_held_ns) and the later one as settle_ns, and prints an Error line and no figure when the released copy stays near zero current, never settles, or settles to a current more than 2% from the ramped copy.
-- With the branch disabled (tests/faults/startup_gate.patch) the released copy stays at zero at tt and ss_cold and the testbench prints `Error: bias released from the zero state stays near zero current`. At ff_hot leakage starts the disabled core in 67.75 ns.
+- Fix: the testbench now also holds a second copy of the bias cell at full supply with nb at VSS and pb at VDD, and releases it at time zero. It prints both settling times (settle_ramp_ns, settle_held_ns) and the later one as settle_ns. A copy that stays near zero current reads as the whole 1.5 us record, and two running copies that settle more than 2% apart give an Error line and no figure.
+- With the branch disabled (tests/faults/startup_gate.patch) the released copy stays at zero at tt and ss_cold and the testbench prints settle_ns = 1500, which fails the row. At ff_hot leakage starts the disabled core in 67.75 ns.
+- The first version printed an Error line and no figure for a stuck core. The sign-off tool counts a run without a figure as an error and not as a failed row, so the planted fault was not caught. The stuck core now gives a figure.
 - With the branch in place the core settles in 17.2, 18.5 and 16.4 ns at tt, ss_cold and ff_hot (the held copy is the later one at every corner), and in 16.2 ns at ff_hot with 1.08 V and 17.2 ns at ss_cold with 1.32 V. The start-up circuit was not changed. Once the core runs, su sits 0.19 V below nb at ss_cold, so xms3 stays off and IB1 and IB2 keep 21.2, 12.2 and 36.4 uA.
 
 ## Held state lost under uic

@@ -27,8 +27,9 @@ With the largest step set to 100 ps (it had defaulted to the 20 ps output step),
 
 - Cause: the step is set by the truncation error at the many clock and logic edges of every slot, not by the largest step. A 0.25 us piece of the record took 8963 time points with 1938 rejected, and 92% of the time went into loading the device models.
 - What was tried on that piece (tt, other runs beside it): KLU instead of the sparse solver saved 8% and a looser vntol and abstol nothing. trtol = 12, 20 and 40 gave 7172, 5979 and 4341 time points, and trapezoidal integration with trtol = 20 gave 4108.
-- Fix: the modulator records (mod_dc, mod_tone, mod_overload) keep gear integration with reltol = 1e-3 and set trtol = 40. The whole mod_dc run at tt and +0.5 FS then took 8.0 minutes of one thread with the machine loaded.
-- Check against reltol = 1e-4 (tt, +0.5 FS, the circuit of the first landing, trtol left at its default, 100 ps largest step): the bitstream mean was 0.75260 (0.52% FS) in 31.6 minutes, against 0.75000 (0.00% FS) for both reltol = 1e-3 runs with trtol = 7 and with trtol = 40. The three bit sequences part within the settling cycles, so only their means can be compared, and 2 counts of 768 is the size of the counting error itself.
+- Fix: the modulator records (mod_dc, mod_tone, mod_overload) keep gear integration with reltol = 1e-3 and set trtol = 20. The whole mod_dc run at tt and +0.5 FS took 10.0 minutes of one thread with trtol = 20 and 8.0 minutes with trtol = 40, with the machine loaded.
+- trtol = 40 was used first. In the sign-off run of the final circuit it stopped two of nine mod_dc runs with 'timestep too small' at node VCM (ff_hot at 0 FS at 0.499 us, ss_cold at +0.5 FS at 1.449 us). The ff_hot case ran through with trtol = 20 and with the default of 7, and with trtol = 40 once the comparators' VCM networks were taken out.
+- Check against reltol = 1e-4 (tt, +0.5 FS, the circuit of the first landing, trtol left at its default, 100 ps largest step): the bitstream mean was 0.75260 (0.52% FS) in 31.6 minutes, against 0.75000 (0.00% FS) for the reltol = 1e-3 runs with trtol = 7, 20 and 40. The three bit sequences part within the settling cycles, so only their means can be compared, and 2 counts of 768 is the size of the counting error itself.
 
 ## Nulling loop judged by single steps of NUL
 
