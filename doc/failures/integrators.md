@@ -129,3 +129,5 @@ Inside its bandwidth the nulling loop makes the average of S1 follow the auxilia
 
 - Cause: a loop that settles within 0.3 us of the bias needs a bandwidth of a few MHz, which is the signal band. Its in-band noise then replaces ota1's.
 - Not fixed. Lowering the auxiliary gm or current slows the loop but raises its offset from charge injection and finite gain in the same ratio, and a capacitor large enough to slow it cleanly (tens of pF) does not fit. A loop that runs fast for a few hundred ns after the bias and is then slowed or held, with a larger capacitor, is the likely way out. It needs a decision on the settling rule first.
+
+With the chopper switches widened to 2u NMOS and 4u PMOS (modulator notes, nulling loop too weak at ss_cold), int1_noise reads 73.5 nV/rtHz at 1 MHz at VIN at tt and 118 at ss_cold, 132 and 195 uV rms from 10 kHz to 3.125 MHz (`signoff sim signoff/dewkay.toml int1_noise`, schematic). Against a -6 dBFS tone that alone is about 58 dB at tt and 54 dB at ss_cold, so the model's SNDR row cannot be met with this nulling loop. The item stays open in the pending list.
