@@ -24,7 +24,7 @@ rdcin dcinref 0 1meg
 set wr_singlescale
 set wr_vecnames
 save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VREFN
-+ xdut.ib1 xdut.s1 VCM xdut.out1 xdut.out2 xdut.ch xdut.xint1.xota.nul
++ xdut.ib1 xdut.s1 VCM xdut.out1 xdut.out2 xdut.ch
 + xdut.w0 xdut.w1 xdut.w2 xdut.w3 BIT0 BIT1 BIT2 BIT3
 + xdut.d0 xdut.d1 xdut.d2 xdut.d3
 + xdut.xint1.f0 xdut.xint1.f1 xdut.xint1.f2 xdut.xint1.f3
@@ -62,7 +62,6 @@ let vcm = v(VCM)
 let out1 = v(xdut.out1)
 let out2 = v(xdut.out2)
 let ch = v(xdut.ch)
-let nul = v(xdut.xint1.xota.nul)
 let w0 = v(xdut.w0)
 let w1 = v(xdut.w1)
 let w2 = v(xdut.w2)
@@ -87,6 +86,6 @@ let sap2 = v(xdut.xcmp2.op)
 let san2 = v(xdut.xcmp2.on)
 let sap3 = v(xdut.xcmp3.op)
 let san3 = v(xdut.xcmp3.on)
-wrdata mod_dc.txt s1 vcm out1 out2 ch nul w0 w1 w2 w3 bit0 bit1 bit2 bit3 d0 d1 d2 d3 far0 far1 far2 far3 sap0 san0 sap1 san1 sap2 san2 sap3 san3
+wrdata mod_dc.txt s1 vcm out1 out2 ch w0 w1 w2 w3 bit0 bit1 bit2 bit3 d0 d1 d2 d3 far0 far1 far2 far3 sap0 san0 sap1 san1 sap2 san2 sap3 san3
 .endc
 .end

@@ -19,7 +19,7 @@ MIN_PERIODS = 3
 NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.36 mV
 PERIOD_RANGE = (35e-9, 45e-9) # the 25 MHz chopper clock
 DRIFT_PERIODS = 8
-NUL_DRIFT_TOLERANCE = 2e-3     # V between the first and last eight chopper periods of the modulator record
+S1_DRIFT_TOLERANCE = 0.2e-3    # V of S1 - VCM between the halves of the counted record, about 0.2% FS
 
 
 class ReadError(Exception):
@@ -98,17 +98,18 @@ def whole_periods(time, chopper, vdd, start):
     return edges
 
 
-def nul_drift(time, nul, edges):
-    """Mean NUL over the last eight whole chopper periods less that over the first eight.
+def s1_drift(time, offset, edges):
+    """Mean of v(S1) - VCM over the second half of the whole chopper periods less that over the first half.
 
-    In the modulator NUL takes random steps of up to about 1 mV from one period to the next, and its
-    eight-period mean wanders by about 1 mV at ss_cold, so a settled loop is told by the drift of that mean.
+    A nulling loop that is still settling moves the average of S1. NUL itself is no guide in the
+    modulator, because its random walk at ss_cold reaches 2 mV in a few hundred ns.
     """
     if len(edges) < 2 * DRIFT_PERIODS + 1:
         raise ReadError(f"{len(edges) - 1} whole chopper periods, not {2 * DRIFT_PERIODS}")
-    first = (time >= edges[0]) & (time < edges[DRIFT_PERIODS])
-    last = (time >= edges[-1 - DRIFT_PERIODS]) & (time < edges[-1])
-    return float(np.mean(nul[last]) - np.mean(nul[first]))
+    middle = edges[(len(edges) - 1) // 2]
+    first = (time >= edges[0]) & (time < middle)
+    last = (time >= middle) & (time < edges[-1])
+    return float(np.mean(offset[last]) - np.mean(offset[first]))
 
 
 def nul_steps(time, nul, edges):
@@ -164,7 +165,7 @@ def analyse(table, values):
     for key in ("vdd", "dcin", "rfb1_ohm", "ib_start", "ib_end", "vrefn", "vrefp"):
         if key not in values:
             raise ReadError(f"value {key} is missing")
-    needed = ["time", "s1", "vcm", "ch", "nul"] + [f"{name}{k}" for k in range(PATHS)
+    needed = ["time", "s1", "vcm", "ch"] + [f"{name}{k}" for k in range(PATHS)
                                       for name in ("w", "bit", "d", "far", "sap", "san")]
     for name in needed:
         if name not in table:
@@ -174,9 +175,10 @@ def analyse(table, values):
     time, vdd = table["time"], values["vdd"]
     if time[0] > SETTLE_START or time[-1] < COUNT_END - SLOT:
         raise ReadError("record does not cover the counted cycles")
-    drift = nul_drift(time, table["nul"], whole_periods(time, table["ch"], vdd, COUNT_START - 45e-9))
-    if abs(drift) > NUL_DRIFT_TOLERANCE:
-        raise ReadError(f"offset-nulling loop not settled: NUL drifts {drift * 1e3:.3f} mV over the counted cycles")
+    edges = whole_periods(time, table["ch"], vdd, COUNT_START)
+    drift = s1_drift(time, table["s1"] - table["vcm"], edges)
+    if abs(drift) > S1_DRIFT_TOLERANCE:
+        raise ReadError(f"offset-nulling loop not settled: S1 moves {drift * 1e3:.3f} mV over the counted cycles")
 
     bits, margins_at, decisions, gate = [], [], [], []
     for k in range(PATHS):
@@ -210,7 +212,7 @@ def analyse(table, values):
                 decision_margin_ns=1e9 * decision_margin(margins_at, decisions),
                 gate_ohm=max(gate),
                 s1_offset_mv=1e3 * s1_offset,
-                nul_drift_mv=1e3 * drift)
+                s1_drift_mv=1e3 * drift)
 
 
 def run_post(bench, analyse_record, folder=None):

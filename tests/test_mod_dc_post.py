@@ -14,14 +14,13 @@ def test_crossings_direction_and_interpolation():
     assert post.crossings(time, wave, 0.25, rising=False) == pytest.approx([1.75])
 
 
-def frame_record(pattern, dcin=0.0, late=0.0, far_drop=0.01, ib_end=0.7, start=0.38e-6, end=2.66e-6, nul_drift=0.0):
+def frame_record(pattern, dcin=0.0, late=0.0, far_drop=0.01, ib_end=0.7, start=0.38e-6, end=2.66e-6, s1_slope=0.0):
     """Synthetic record: windows in slot k of each 10 ns frame, bits settled half a slot early."""
     time = np.arange(start, end, 5e-12)
     frame = np.floor(time / (4 * SLOT)).astype(int)
     slot = np.floor(time / SLOT).astype(int) % 4
-    table = {"time": time, "s1": np.full_like(time, 0.6), "vcm": np.full_like(time, 0.6)}
+    table = {"time": time, "s1": 0.6 + s1_slope * (time - start), "vcm": np.full_like(time, 0.6)}
     table["ch"] = np.where(np.floor(time / (8 * SLOT)) % 2 == 0, VDD, 0.0)
-    table["nul"] = 0.5 + nul_drift * time / (16 * SLOT)
     for k in range(4):
         table[f"w{k}"] = np.where(slot == k, VDD, 0.0)
         decided = time - (k * SLOT - SLOT / 2 + late)
@@ -79,14 +78,14 @@ def test_gate_resistance_known_and_worst_in_both_orders():
 
 def test_unsettled_nulling_loop_fails_and_settled_passes():
     pattern = pattern_with_mean(0.5)
-    # 0.04 mV a chopper period over the 41 periods between the centres of the first and last eight
-    assert post.analyse(*frame_record(pattern, nul_drift=0.04e-3))["nul_drift_mv"] == pytest.approx(1.64, rel=0.02)
-    assert post.analyse(*frame_record(pattern, nul_drift=-0.04e-3))["nul_drift_mv"] == pytest.approx(-1.64, rel=0.02)
-    for drift in (0.06e-3, -0.06e-3):
+    # S1 moving 0.15 mV per us: the halves of the 1.92 us counted record are 0.96 us apart
+    assert post.analyse(*frame_record(pattern, s1_slope=150.0))["s1_drift_mv"] == pytest.approx(0.144, rel=0.03)
+    assert post.analyse(*frame_record(pattern, s1_slope=-150.0))["s1_drift_mv"] == pytest.approx(-0.144, rel=0.03)
+    for slope in (250.0, -250.0):
         with pytest.raises(post.ReadError, match="nulling"):
-            post.analyse(*frame_record(pattern, nul_drift=drift))
+            post.analyse(*frame_record(pattern, s1_slope=slope))
     table, values = frame_record(pattern)
-    del table["nul"]
+    del table["ch"]
     with pytest.raises(post.ReadError):
         post.analyse(table, values)
 
