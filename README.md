@@ -18,6 +18,8 @@ Dewkay is a second-order continuous-time K-delta-1-sigma modulator for motor-cur
 
 Every block is a hand-written ngspice subcircuit in cells/, sized from the gm/ID and delay tables in doc/sizing/ (made by `make tables`). The top level is cells/dewkay.spice. The loop coefficients come from dewkay/loop.py. The sinc3 decimator, the behavioural model and the drawn first integrator are not built yet (signoff/pending).
 
+ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair senses S1 against VCM through a low-pass filter, is chopped at its input and output by a 25 MHz clock (CH, CHB) that clkgen divides from DCLK, and integrates onto a capacitor that steers a nulling pair on ota1's first-stage drains. The 400 MHz signal path has no switch. Each comparator takes VCM through about 190 ohm with 175 fF, which matches the source impedance of OUT2, so the kickback of its clock edge reaches both inputs alike.
+
 ## Ports
 
 | port | direction | function |
@@ -32,43 +34,52 @@ Every block is a hand-written ngspice subcircuit in cells/, sized from the gm/ID
 
 ## Results
 
-All figures below come from one `signoff run signoff/dewkay.toml` on the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Nothing here is from an extracted layout or from the model, which are not built yet.
+The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the sign-off run of 2026-12-23 08:15 (`signoff run signoff/dewkay.toml`). In that run mod_dc used trtol = 40, two of its nine runs stopped on a time step that was too small, and clkgen_windows failed on a port list; mod_dc now uses trtol = 20, and those figures come from single-bench runs with `signoff sim`. Nothing here is from an extracted layout or from the model, which are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.52, 0.26, 0.26 | 2.34, 1.30, 0.52 | 1.30, 0.52, 0.52 | missed at ss_cold, pending |
+| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.52, 0.26, 0.26 | 2.08, 1.56, 0.26 (a) | 0.00, 0.26 (a), 0.78 | missed at ss_cold, pending |
 | DC error at typical (% FS), mod_dc | at most 1 | 0.52 worst | | | met |
-| power (mW), mod_dc | at most 6 | 2.28 to 2.33 | 1.22 to 1.27 | 4.27 to 4.28 | met (row at tt) |
-| int1 op-amp DC gain (dB), int1_ac | at least 40 | 52.6 | 53.6 | 49.6 | met |
-| int1 op-amp unity gain (MHz), int1_ac | at least 300 | 365 | 342 | 336 | met |
-| int1 phase margin (deg), int1_ac | at least 55 | 60.5 | 64.8 | 58.2 | met |
-| int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | 60.9 | 60.0 | 63.5 | met |
-| bias settling after the supply ramp (ns), bias_startup | at most 300 | 9.8 | 6.3 | 0 | met |
-| comparator decision at 5 mV (ns), comp_delay | at most 0.8 | | 0.648 | | met (row at ss_cold) |
+| power (mW), mod_dc | at most 6 | 3.97 to 4.05 | 2.0 to 2.1 | 7.7 | met (row at tt) |
+| int1 op-amp DC gain (dB), int1_ac | at least 40 | 77.1 | 81.0 | 65.4 | met |
+| int1 op-amp unity gain (MHz), int1_ac | at least 300 | 543 | 325 | 787 | met |
+| int1 phase margin (deg), int1_ac | at least 55 | 59.8 | 62.1 | 58.1 | met |
+| int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | 59.7 | 59.7 | 60.0 | met |
+| bias settling, later of supply ramp and release from zero (ns), bias_startup | at most 300 | 17.2 | 18.5 | 16.4 | met |
+| comparator decision at 5 mV (ns), comp_delay, through the clock driver stages (b) | at most 0.8 | | 0.672 | | met (row at ss_cold) |
 | comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.88 | | | met |
-| window width spread (ps), clkgen_windows, own row | at most 2 | 0.02 | 0.02 | 0.01 | met |
-| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.84 | 0.29 | 1.04 | met |
-| int2 return-ratio phase margin (deg), int2_ac, own row | at least 55 | 60.9 | 60.0 | 63.5 | met |
+| int1 DC error with the nulling loop, every one of 30 draws (% FS), int1_offset, own row | -0.4 to 0.4 | -0.31 to 0.33 | | | met |
+| the same, every one of 5 draws at ff_hot, own row | -0.4 to 0.4 | | | -0.95 to -0.08 | missed, pending |
+| latest decision before its window (ns), mod_dc, own row | at least 0 | 1.09 | 0.14 (a) | 1.11 | met |
+| int2 return-ratio phase margin (deg), int2_ac, own row | at least 55 | 59.7 | 59.7 | 60.0 | met |
+| int2 op-amp least VDS - VDsat (mV), int2_ac, own row | at least 20 | 101 | 39 | 138 | met |
+| window width spread (ps), clkgen_windows, own row | at most 2 | 0.11 (b) | 0.72 (c) | 0.77 (c) | met |
+| charge width of a one against a zero (ps), clkgen_windows, own row | at most 5 | 5.4 (b) | -30.1 (c) | 13.1 (c) | missed, pending |
+| comparator clock lead (ps), chopper period (ns) and duty, clkgen_windows, own rows | 1000, 40 +/- 0.1, 0.49 to 0.51 | 1433, 40, 0.501 (b) | 1559, 40, 0.502 (c) | 1384, 40, 0.501 (c) | met |
 
-Other figures of the same run:
+(a) `signoff sim signoff/dewkay.toml mod_dc --corner CORNER --at dcin=X` with trtol = 20, ss_cold at +0.5 FS and ff_hot at 0 FS. (b) `signoff sim` of the final circuit at that corner. (c) The clock generator's own runs before the merge, with the same clock generator and int1 gates.
+
+Other figures:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| window gate plus driver (ohm), mod_dc | 95 | 119 | 80 |
-| S1 minus VCM, mean (mV), mod_dc | -0.24 to 0.03 | -0.71 to -0.38 | 0.64 to 1.03 |
-| window width (ps), clkgen_windows | 2551 | 2589 | 2528 |
-| comparator clock lead on its window (ps), clkgen_windows | 1421 | 1546 | 1372 |
+| window gate plus driver (ohm), mod_dc | 96 | 119 | 80 |
+| S1 minus VCM, mean over the record (mV), mod_dc | -0.02 to 0.05 | -0.22 to -0.09 | 0.36 to 0.46 |
+| int2 op-amp unity gain (MHz), int2_ac | 891 | 589 | 1215 |
+| int1 input noise at VIN, 1 MHz (nV/rtHz) and 10 kHz to 3.125 MHz (uV rms), int1_noise, .noise estimate | 73.5, 132 | 118, 195 | |
+| ota1's own share at its input, 1 MHz (nV/rtHz), int1_noise | 4.4 | 5.4 | |
 | op-amp bias current (uA), bias_startup | 21.2 | 12.2 | 36.4 |
-| int2 op-amp unity gain (MHz), int2_ac | 304 | 289 | 301 |
-| tail VDS - VDsat of ota1, ota2 (mV) | 144, 143 | 49, 44 | 243, 247 |
+| tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` with trtol = 40, no device noise | 61.4, 69.0, -68.5, -71.5 | 52.5, 57.7, -56.5, -61.3 | |
 
-One mod_dc run (2.65 us) took about 15 minutes of one thread at tt with three runs side by side. The whole sign-off run took 30 minutes on eight cores.
+The nulling loop's noise is the largest open item. Its bandwidth of a few MHz, set by the 0.3 us it has to settle in, passes the noise of its filter and chopper switches into the band, and that alone limits a -6 dBFS tone to about 58 dB at tt and 54 dB at ss_cold. The tone record at ss_cold also shows HD2 at -56.5 dBc, which is not explained yet. Both are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
+
+One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 and the machine loaded. The sign-off run above took 27.7 minutes on six cores.
 
 ![Modulator at tt on a 1.5625 MHz tone](doc/plots/modulator_tone.png)
 
-The plot comes from `make demo` (schematic, tt): the 32-bit running mean of the bitstream follows a tone of half of full scale, and both integrator outputs stay within 0.2 V of VCM. The same run read 0.26% FS at +0.25 FS DC and 2.31 mW.
+The plot comes from `make demo` (schematic, tt): the 32-bit running mean of the bitstream follows a tone of half of full scale, and both integrator outputs stay near VCM.
 
-The model rows (SNDR, agreement), the decimator rows and the planted faults are not built yet and stand in signoff/pending.
+The model rows (SNDR, agreement), the decimator rows and two of the planted faults are not built yet and stand in signoff/pending.
 
 ## Tools
 
@@ -83,10 +94,16 @@ python3 -m pip install -r requirements.txt && make demo    # the modulator at tt
 bash .ci/run                                               # the tests exactly as CI runs them
 ```
 
-`make demo` simulates the top level at tt with a DC input of +0.25 FS and a 1.5625 MHz tone at half of full scale, prints the DC figures and writes build/demo/tone.png with the bitstream and both integrator outputs. `make test` (called by .ci/run) builds the tables and the loop report, runs pytest and then `signoff run` on every configuration in signoff/. `make loop` prints the loop design and its check at RC of 0.82, 1.00 and 1.20 of nominal.
+`make demo` simulates the top level at tt with a DC input of +0.25 FS and a 1.5625 MHz tone at half of full scale, prints the DC figures and writes build/demo/tone.png with the bitstream and both integrator outputs. `make test` (called by .ci/run) builds the tables and the loop report, runs pytest and then `signoff run` on every configuration in signoff/. `make loop` prints the loop design with each corner's op-amp figures and its check at RC of 0.82, 1.00 and 1.20 of nominal.
+
+Two longer runs are kept outside CI, and their results are recorded in doc/:
+
+- `make tone` runs 4096 decisions on a -6 dBFS tone at tt and ss_cold (about 40 minutes of one thread each) and prints SNDR, SFDR, HD2 and HD3.
+- `make crossings` runs `signoff run crossings/dewkay_crossings.toml`: the short benches and mod_dc at -0.5 FS at the crossings of supply, temperature and passives, mod_dc with a 100 ohm VCM source, the overload recovery, the DC rows over five mismatch draws and the window and Rfb1 mismatch over 30 draws.
 
 ## Documents
 
 - doc/design_review.rst keeps the review of the plan, with each failing case and what covers it.
 - doc/failures/ keeps each design failure met so far, with its cause and fix.
 - doc/sizing/ holds the generated device and delay tables.
+- doc/crossings.md keeps the results of `make crossings`.
