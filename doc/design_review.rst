@@ -95,7 +95,7 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - moderate
      - Every bench drives VCM through 50 ohm, and int1 holds 2.3 pF of VCM decoupling.
      - mod_dc at every corner, and the crossing run with a 100 ohm VCM source at tt and ss_cold
-       (make crossings, doc/crossings.rst).
+       (make crossings, doc/crossings.md): 0.26 and 1.56% FS at -0.5 FS.
    * - 11
      - With all four Rfb1 connected the noise gain of OTA1 is 3, so the resistors alone give
        22.3 nV/sqrt(Hz).
