@@ -7,8 +7,8 @@ simulated no circuit. A second review of the plan added one case on the stabilit
 integrator (row 12). A third round read the first transistor landing and reran its short testbenches
 with the bias cell's currents and under the kit's mismatch (rows 13 to 21 and 27), and a fourth read
 the offset-nulling change (rows 22 to 26). The table keeps each failing case, its severity, what we
-did, and the run or test that covers it. Figures are from the schematic, from the sign-off run of
-2026-12-23 unless another run is named.
+did, and the run or test that covers it. Figures are from the schematic, from the CI run of
+2026-12-23 08:41 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -64,17 +64,16 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - moderate
      - OTA1 now reaches 77, 81 and 65 dB at tt, ss_cold and ff_hot, and its offset is removed by
        the nulling path (row 14).
-     - dc_typical on mod_dc (0.52% FS worst at tt), which also prints s1_offset_mv (-0.02 to
-       +0.05 mV at tt).
+     - dc_typical on mod_dc (0.26% FS worst at tt), which also prints s1_offset_mv (-0.04 to
+       +0.01 mV at tt).
    * - 7
      - A dummy gate in series with Rin adds a 1.95% FS gain error at ss_cold.
      - serious
      - No dummy gate. The driver gate of int1 is 16 um NMOS with 30 um PMOS. With the reference
-       driver it measures 96 ohm at tt and 119 ohm at ss_cold in mod_dc, so ss_cold is over the
+       driver it measures 95 ohm at tt and 119 ohm at ss_cold in mod_dc, so ss_cold is over the
        100 ohm aim. Rfb1 is sized on the charge measured through the gate (row 18), so the gate
        resistance is inside that figure.
-     - mod_dc prints gate_ohm at every corner. The ss_cold excess is open together with the
-       dc_every_corner miss.
+     - mod_dc prints gate_ohm at every corner. The ss_cold excess is open.
    * - 8
      - A comparator that is stuck or late inside the loop moves the DC rows by at most one count.
      - serious
@@ -170,9 +169,10 @@ did, and the run or test that covers it. Figures are from the schematic, from th
        flip-flop outputs did not balance them, because the driver gate's channel charge and the
        return to VCM differ from each rail (clocking notes). Rfb1 is now two 10.37 kohm units,
        sized for a charge width of 2593 ps, the middle of the three corners.
-     - The project's row window_charge_balance (5 ps), pending at 6.6, -30.1 and 13.1 ps at tt,
-       ss_cold and ff_hot. dc_every_corner at ss_cold and -0.5 FS reads 2.08% FS and stays
-       pending. Three attempts on the gates and the flip-flop are recorded in the clocking notes.
+     - The project's row window_charge_balance (5 ps), pending at 5.4, -29.4 and 12.9 ps at tt,
+       ss_cold and ff_hot in the CI run. dc_every_corner is met, 1.82% FS worst at ss_cold and
+       -0.5 FS, but not with the 1% aimed at. Three attempts on the gates and the flip-flop are
+       recorded in the clocking notes.
    * - 19
      - The loop model of the landed values gave 62.3 dB at ss_cold with RC 0.82 before noise. OTA2
        at 206 MHz cost about 3.6 dB, and OTA1's flicker was about 11 nV/sqrt(Hz) at 1 MHz.

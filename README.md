@@ -34,46 +34,48 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 
 ## Results
 
-The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the sign-off run of 2026-12-23 08:15 (`signoff run signoff/dewkay.toml`). In that run mod_dc used trtol = 40, two of its nine runs stopped on a time step that was too small, and clkgen_windows failed on a port list; mod_dc now uses trtol = 20, and those figures come from single-bench runs with `signoff sim`. Nothing here is from an extracted layout or from the model, which are not built yet.
+The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the CI run of 2026-12-23 08:41 to 09:28 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/dewkay.toml`). Nothing here is from an extracted layout or from the model, which are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.52, 0.26, 0.26 | 2.08, 1.56, 0.26 (a) | 0.00, 0.26 (a), 0.78 | missed at ss_cold, pending |
-| DC error at typical (% FS), mod_dc | at most 1 | 0.52 worst | | | met |
-| power (mW), mod_dc | at most 6 | 3.97 to 4.05 | 2.0 to 2.1 | 7.7 | met (row at tt) |
+| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.26, 0.26, 0.00 | 1.82, 0.78, 0.26 | 0.78, 0.26, 0.52 | met |
+| DC error at typical (% FS), mod_dc | at most 1 | 0.26 worst | | | met |
+| power (mW), mod_dc | at most 6 | 3.95 to 4.04 | 1.99 to 2.05 | 7.64 to 7.72 | met (row at tt) |
 | int1 op-amp DC gain (dB), int1_ac | at least 40 | 77.1 | 81.0 | 65.4 | met |
 | int1 op-amp unity gain (MHz), int1_ac | at least 300 | 543 | 325 | 787 | met |
 | int1 phase margin (deg), int1_ac | at least 55 | 59.8 | 62.1 | 58.1 | met |
 | int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | 59.7 | 59.7 | 60.0 | met |
 | bias settling, later of supply ramp and release from zero (ns), bias_startup | at most 300 | 17.2 | 18.5 | 16.4 | met |
-| comparator decision at 5 mV (ns), comp_delay, through the clock driver stages (b) | at most 0.8 | | 0.672 | | met (row at ss_cold) |
-| comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.88 | | | met |
+| comparator decision at 5 mV (ns), comp_delay, through the clock driver stages | at most 0.8 | | 0.672 | | met (row at ss_cold) |
+| comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.41 | | | met |
 | int1 DC error with the nulling loop, every one of 30 draws (% FS), int1_offset, own row | -0.4 to 0.4 | -0.31 to 0.33 | | | met |
 | the same, every one of 5 draws at ff_hot, own row | -0.4 to 0.4 | | | -0.95 to -0.08 | missed, pending |
-| latest decision before its window (ns), mod_dc, own row | at least 0 | 1.09 | 0.14 (a) | 1.11 | met |
+| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.95 | 0.14 | 1.09 | met |
 | int2 return-ratio phase margin (deg), int2_ac, own row | at least 55 | 59.7 | 59.7 | 60.0 | met |
 | int2 op-amp least VDS - VDsat (mV), int2_ac, own row | at least 20 | 101 | 39 | 138 | met |
-| window width spread (ps), clkgen_windows, own row | at most 2 | 0.11 (b) | 0.72 (c) | 0.77 (c) | met |
-| charge width of a one against a zero (ps), clkgen_windows, own row | at most 5 | 5.4 (b) | -30.1 (c) | 13.1 (c) | missed, pending |
-| comparator clock lead (ps), chopper period (ns) and duty, clkgen_windows, own rows | 1000, 40 +/- 0.1, 0.49 to 0.51 | 1433, 40, 0.501 (b) | 1559, 40, 0.502 (c) | 1384, 40, 0.501 (c) | met |
+| window width spread (ps), clkgen_windows, own row | at most 2 | 0.11 | 0.70 | 0.78 | met |
+| charge width of a one against a zero (ps), clkgen_windows, own row | at most 5 | 5.4 | -29.4 | 12.9 | missed, pending |
+| comparator clock lead (ps), clkgen_windows, own row | at least 1000 | 1433 | 1559 | 1384 | met |
+| chopper period (ns) and duty, clkgen_windows, own rows | 40 +/- 0.1, 0.49 to 0.51 | 40, 0.501 | 40, 0.502 | 40, 0.501 | met |
 
-(a) `signoff sim signoff/dewkay.toml mod_dc --corner CORNER --at dcin=X` with trtol = 20, ss_cold at +0.5 FS and ff_hot at 0 FS. (b) `signoff sim` of the final circuit at that corner. (c) The clock generator's own runs before the merge, with the same clock generator and int1 gates.
+The DC rows count 768 bits, so one bit is 0.26% FS. The same circuit with trtol = 40 read 2.08% FS at ss_cold and -0.5 FS in the sign-off run of 08:15.
 
 Other figures:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| window gate plus driver (ohm), mod_dc | 96 | 119 | 80 |
-| S1 minus VCM, mean over the record (mV), mod_dc | -0.02 to 0.05 | -0.22 to -0.09 | 0.36 to 0.46 |
+| window gate plus driver (ohm), mod_dc | 95 | 119 | 80 |
+| S1 minus VCM, mean over the record (mV), mod_dc | -0.04 to 0.01 | -0.29 to -0.22 | 0.38 to 0.47 |
+| mean charge width of a window (ps), clkgen_windows | 2571 | 2609 | 2563 |
 | int2 op-amp unity gain (MHz), int2_ac | 891 | 589 | 1215 |
-| int1 input noise at VIN, 1 MHz (nV/rtHz) and 10 kHz to 3.125 MHz (uV rms), int1_noise, .noise estimate | 73.5, 132 | 118, 195 | |
+| int1 input noise at VIN, 1 MHz (nV/rtHz) and 10 kHz to 3.125 MHz (uV rms), int1_noise run alone with `signoff sim`, .noise estimate | 73.5, 132 | 118, 195 | |
 | ota1's own share at its input, 1 MHz (nV/rtHz), int1_noise | 4.4 | 5.4 | |
 | op-amp bias current (uA), bias_startup | 21.2 | 12.2 | 36.4 |
 | tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` with trtol = 40, no device noise | 61.4, 69.0, -68.5, -71.5 | 52.5, 57.7, -56.5, -61.3 | |
 
 The nulling loop's noise is the largest open item. Its bandwidth of a few MHz, set by the 0.3 us it has to settle in, passes the noise of its filter and chopper switches into the band, and that alone limits a -6 dBFS tone to about 58 dB at tt and 54 dB at ss_cold. The tone record at ss_cold also shows HD2 at -56.5 dBc, which is not explained yet. Both are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
 
-One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 and the machine loaded. The sign-off run above took 27.7 minutes on six cores.
+One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 and the machine loaded. The CI run above took 46.7 minutes on eight cores, with the crossing and tone runs beside it.
 
 ![Modulator at tt on a 1.5625 MHz tone](doc/plots/modulator_tone.png)
 

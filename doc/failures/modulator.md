@@ -52,3 +52,10 @@ At ss_cold and -0.5 FS one decision in 768 reached its reference driver 29 ps af
 
 - Cause: the clock edge of a StrongARM pulls both its inputs through the input pair's gate-drain capacitance. VCM is held by 2.3 pF and its source, but OUT2 shows 160 to 195 ohm between 0.5 and 2 GHz (an .ac run of int2 at ss_cold), so the kick of 15 to 20 mV landed on OUT2 alone and became a differential input of the size of the signal.
 - Fix: each comparator takes VCM through about 190 ohm with 175 fF to VSS, so its two inputs see about the same source and the kick is common mode. Two runs at ss_cold with it gave 0.417 ns at +0.5 FS and 0.215 ns at -0.5 FS (0.377 and -0.029 ns without). A late decision on an input within a fraction of a millivolt of zero can still occur, because the StrongARM's regeneration time grows as the input falls. The design has about 0.5 ns in hand for a 3.6 mV input at ss_cold, and the tail below that is not measured.
+
+## DC error at ss_cold over 2% FS
+
+The first landing read 2.34% FS at ss_cold and -0.5 FS, with Rfb1 made 3.2% long to match the window charge at tt alone.
+
+- Cause: the charge per window moves with the corner (mean charge width 2571, 2609 and 2563 ps at tt, ss_cold and ff_hot in clkgen_windows), and a zero carries about 30 ps more than a one at ss_cold (clocking notes). ota1's offset added to it before the nulling loop.
+- Fix: Rfb1 is two 10.37 kohm units, sized for a charge width of 2593 ps, which balances the worst error over the three corners and both signs of input in a calculation from the measured one and zero widths (0.86% FS worst predicted). The CI run of 2026-12-23 08:41 read 1.82, 0.78 and 0.26% FS at -0.5, 0 and +0.5 FS at ss_cold, which meets the 2% row but not the 1% aimed at. The rest of the ss_cold error is the one-zero difference and S1 sitting 0.2 to 0.3 mV below VCM, and it stays open with the window charge balance.
