@@ -81,7 +81,7 @@ One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol =
 
 The plot comes from `make demo` (schematic, tt, run of 2026-12-23 08:58): the 32-bit running mean of the bitstream follows a tone of half of full scale, and both integrator outputs stay within 0.2 V of VCM. The same run read 0.26% FS at +0.25 FS DC and 3.98 mW.
 
-The model rows (SNDR, agreement), the decimator rows and two of the planted faults are not built yet and stand in signoff/pending.
+The model rows (SNDR, agreement), the decimator rows and three of the four planted faults are not built yet and stand in signoff/pending. The fourth, a start-up device with its gate on VSS, is caught by bias_startup.
 
 ## Tools
 
@@ -98,7 +98,7 @@ bash .ci/run                                               # the tests exactly a
 
 `make demo` simulates the top level at tt with a DC input of +0.25 FS and a 1.5625 MHz tone at half of full scale, prints the DC figures and writes build/demo/tone.png with the bitstream and both integrator outputs. `make test` (called by .ci/run) builds the tables and the loop report, runs pytest and then `signoff run` on every configuration in signoff/. `make loop` prints the loop design with each corner's op-amp figures and its check at RC of 0.82, 1.00 and 1.20 of nominal.
 
-Two longer runs are kept outside CI, and their results are recorded in doc/:
+Two longer runs are kept outside CI. Their results are in the tables above and in doc/crossings.md:
 
 - `make tone` runs 4096 decisions on a -6 dBFS tone at tt and ss_cold (about 40 minutes of one thread each) and prints SNDR, SFDR, HD2 and HD3.
 - `make crossings` runs `signoff run crossings/dewkay_crossings.toml`: the short benches and mod_dc at -0.5 FS at the crossings of supply, temperature and passives, mod_dc with a 100 ohm VCM source, the overload recovery, the DC rows over five mismatch draws and the window and Rfb1 mismatch over 30 draws.
