@@ -4,9 +4,15 @@ import sys
 
 import numpy as np
 
-from dewkay.mod_dc_post import MIN_PERIODS, NUL_TOLERANCE, ReadError, nul_steps, run_post, whole_periods
+from dewkay.mod_dc_post import MIN_PERIODS, ReadError, run_post, whole_periods
 
+NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.36 mV
 AVERAGE_START = 0.4e-6        # 0.3 us after the bias has settled at the end of the supply ramp
+
+
+def nul_steps(time, nul, edges):
+    """Change of NUL over each whole chopper period."""
+    return np.abs(np.diff(np.interp(edges, time, nul)))
 
 
 def interval_mean(time, wave, start, end):

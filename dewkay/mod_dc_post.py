@@ -16,7 +16,6 @@ CYCLES = 192
 BIAS_TOLERANCE = 5e-3          # V on the op-amp bias net between 0.4 us and the end
 LOGIC_BAND = (0.2, 0.8)        # a read between these fractions of vdd is garbled
 MIN_PERIODS = 3
-NUL_TOLERANCE = 0.5e-3        # V of NUL change over one chopper period; 0.1 mV at S1 moves it by about 0.36 mV
 PERIOD_RANGE = (35e-9, 45e-9) # the 25 MHz chopper clock
 DRIFT_PERIODS = 8
 S1_DRIFT_TOLERANCE = 0.2e-3    # V of S1 - VCM between the halves of the counted record, about 0.2% FS
@@ -110,11 +109,6 @@ def s1_drift(time, offset, edges):
     first = (time >= edges[0]) & (time < middle)
     last = (time >= middle) & (time < edges[-1])
     return float(np.mean(offset[last]) - np.mean(offset[first]))
-
-
-def nul_steps(time, nul, edges):
-    """Change of NUL over each whole chopper period."""
-    return np.abs(np.diff(np.interp(edges, time, nul)))
 
 
 def read_bits(time, bit, at, vdd):
