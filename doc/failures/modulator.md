@@ -31,6 +31,21 @@ With the largest step set to 100 ps (it had defaulted to the 20 ps output step),
 - trtol = 40 was used first. In the sign-off run of the final circuit it stopped two of nine mod_dc runs with 'timestep too small' at node VCM (ff_hot at 0 FS at 0.499 us, ss_cold at +0.5 FS at 1.449 us). The ff_hot case ran through with trtol = 20 and with the default of 7, and with trtol = 40 once the comparators' VCM networks were taken out.
 - Check against reltol = 1e-4 (tt, +0.5 FS, the circuit of the first landing, trtol left at its default, 100 ps largest step): the bitstream mean was 0.75260 (0.52% FS) in 31.6 minutes, against 0.75000 (0.00% FS) for the reltol = 1e-3 runs with trtol = 7, 20 and 40. The three bit sequences part within the settling cycles, so only their means can be compared, and 2 counts of 768 is the size of the counting error itself.
 
+## Run time of mod_dc, third pass, and steps at VCM
+
+The issue of the second pass stays open: one mod_dc run at tt and +0.5 FS takes about 10 minutes of one thread on a quiet machine and 13.5 minutes beside seven other runs, against 8 aimed at. Each of the runs below is the whole record at tt and +0.5 FS of the circuit landed before the two-gear nulling loop (scratch runs of the sign-off deck, other runs beside them).
+
+| change | run time (min) | outcome |
+|---|---|---|
+| none (trtol 20, 100 ps largest step) | 13.5 | bit mean 0.75000 |
+| KLU instead of the sparse solver | 13.7 | bit mean 0.75000 |
+| abstol 1e-10, chgtol 1e-13, vntol 1e-5 | | stopped at 1.396 us, time step too small at VCM |
+| largest step 200 ps | | stopped at 0.294 us, time step too small at VCM |
+
+- Cause: 91% of the time goes into loading the device models (ngspice's rusage over the first 0.4 us: 9785 time points, 1475 rejected, four iterations a point). The step is set by the edges of every slot, so neither the solver nor the largest step is the lever, and a looser tolerance makes the run fragile.
+- The two stopped runs, and three more variants of them, all stopped 1.4 to 1.6 ns after a rising clock edge. With ideal 190 ohm resistors in place of the rppd units in the comparators' VCM networks both settings ran through, but a longer rppd (10u by 7.04u) and a transmission gate in their place did not in the looser-tolerance setting. The networks are therefore not the whole cause, and the VCM item stays open in the pending list.
+- What was changed: comp_offset had no largest step, so it stepped at 10 ps over its 2 us ramp and took about a minute of one thread a draw (30 minutes of CPU in CI). With a 100 ps largest step a draw takes 19 s, and in three draws at tt the offset moved by less than one 0.5 mV step of the ramp (-3.75, 0.99 and 3.26 mV against -3.83, 0.54 and 3.19 mV).
+
 ## Nulling loop judged by single steps of NUL
 
 The first settling check in the mod_dc post script failed every run on the change of NUL over single chopper periods (0.5 mV, the limit that int1_offset uses with int1 alone). In the modulator NUL takes random steps of up to 1.1 mV from one period to the next at tt, with no trend, because the auxiliary path sees what is left of the shaped noise at S1 after its filter.
