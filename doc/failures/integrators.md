@@ -131,3 +131,21 @@ Inside its bandwidth the nulling loop makes the average of S1 follow the auxilia
 - Not fixed. Lowering the auxiliary gm or current slows the loop but raises its offset from charge injection and finite gain in the same ratio, and a capacitor large enough to slow it cleanly (tens of pF) does not fit. A loop that runs fast for a few hundred ns after the bias and is then slowed or held, with a larger capacitor, is the likely way out. It needs a decision on the settling rule first.
 
 With the chopper switches widened to 2u NMOS and 4u PMOS (modulator notes, nulling loop too weak at ss_cold), int1_noise reads 73.5 nV/rtHz at 1 MHz at VIN at tt and 118 at ss_cold, 132 and 195 uV rms from 10 kHz to 3.125 MHz (`signoff sim signoff/dewkay.toml int1_noise`, schematic). Against a -6 dBFS tone that alone is about 58 dB at tt and 54 dB at ss_cold, so the model's SNDR row cannot be met with this nulling loop. The item stays open in the pending list.
+
+## Two-gear nulling loop (tried, not taken)
+
+We built a loop that runs fast after the power-on hold and slow for good after a count of CH periods, in a side branch of ota1. It is not in the landed circuit, and this section keeps what it showed.
+
+- The fast slice was 200 copies of the slow slice's fingers (137 uA at tt) with its own mirror gate, input switches and output chopper. A four-stage toggle counter on CH, cleared by the hold, raised SLOW after twelve periods, and about 10 ns later CUT parked the fast outputs on their own mirror gate and turned the fast tail off. The slow slice (0.7 uA) ran alone after that, with a unity gain of about 20 kHz on 10 pF. The nulling pair was steered against NREF, a hundred-finger replica of one half of the slow slice.
+- A fade of the fast current moved its mirror gate and kicked S1 by -7 mV at tt, so the cut was made at once in the middle of a chopper phase. The step of S1's mean over the change was then -0.003 mV at tt and -0.089 mV at ff_hot.
+- ss_cold did not settle. NUL left the hold 44 mV below NREF, the integrator's start-up drove it to -76 mV, and with the nulling pair at the end of its range (about 12 mV at ss_cold) it recovered only about 7 mV a period. S1 was still 4.6 mV above VCM when the gear changed.
+- int1_offset, nominal: -0.053% FS at tt and -0.438% FS at ff_hot. One run took 5.4 to 5.7 minutes of one thread, because the record has to run to 0.885 us.
+- int1_ac: 504, 301.3 and 758 MHz at tt, ss_cold and ff_hot, so the unity gain at ss_cold was left with 1.3 MHz of margin.
+
+The noise result is the lasting one. In the slow gear (int1_noise with the counter set at its end state by .nodeset, a .noise estimate) the nulling path's thermal share at 1 MHz fell from 63.5 to 6.8 nV/rtHz at tt, yet the band total stayed at 131 uV at tt (95 uV at ss_cold).
+
+- Cause: the fast loop had been suppressing ota1's own flicker noise inside its 3 MHz bandwidth. Without it the PMOS mirror load (84u/0.18) is the largest source, 56 to 59 nV/rtHz per device at VIN at 100 kHz and 19 to 20 at 1 MHz, followed by the input pair. The 4 nV/rtHz of the noise budget held only with the loop suppressing it.
+- A longer mirror lowers that noise but costs the unity gain at ss_cold. In scratch runs 168u/0.36 gave 84.6 uV in the band with 268.8 MHz and 54.8 deg, and 252u/0.54 gave 81.9 uV with 224.3 MHz and 49.7 deg.
+- A slow gear five or twenty times faster (about 100 and 400 kHz) gave 99.6 and 87.2 uV at tt.
+
+So the noise in the band has two sources that trade against each other through the loop bandwidth, and neither gear alone reaches the budget. The next step is on ota1 itself, a first stage whose flicker noise is low without a long mirror (for example a degenerated or PMOS-input first stage), together with a nulling loop of a few hundred kHz. The branch's files are not kept in the repository.
