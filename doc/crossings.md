@@ -55,6 +55,20 @@ The input was held at +1.5 FS from 0.72 us and at -1.5 FS from 1.72 us, then ret
 
 Both integrators run into the rails during overload at both corners. The modulator recovers within 15 frames at tt but needs 87 at ss_cold, over the 64 aimed at. This is listed in signoff/pending.
 
+A second run of the same deck at ss_cold (a scratch copy with trtol = 40 that also saved S1, NUL and G) read 95 frames and shows where the time goes. The integrators are back near VCM about 0.2 us after the return, but the offset-nulling loop has wound up during the overload.
+
+| time (us) | S1 - VCM (mV) | NUL - G (mV) | OUT1 - VCM (mV) |
+|---|---|---|---|
+| 1.50, in +1.5 FS | 47.2 | 512.6 | -538 |
+| 2.50, in -1.5 FS | -44.7 | -335.8 | 529 |
+| 2.90 | 13.7 | -155.7 | 5 |
+| 3.10 | 7.5 | -57.4 | 5 |
+| 3.30 | 2.2 | -18.4 | -1 |
+| 3.50 | 1.1 | -8.5 | 3 |
+
+- Cause: with the op-amp saturated, S1 leaves VCM by about 45 mV, and the auxiliary stage integrates that onto NUL at its full current until NUL is several hundred mV from G. The nulling pair is then steered fully to one side, so after the return ota1 carries an offset of 10 to 20 mV at S1 (10 to 20% FS) until NUL has come back, which takes about 0.6 us at ss_cold.
+- Not fixed. The loop needs an anti-windup, for example a clamp of NUL - G just outside the range that the worst mismatch draw needs, or a hold of the auxiliary output while the filtered S1 is far from VCM. A clamp adds leakage on NUL, which int1_offset_hot would have to show harmless at 125 C.
+
 ## Mismatch
 
 - DC error at -0.5 FS over fixed-seed draws at tt: draws 1 and 2 read 0.26% FS each. Draw 4 stopped with a time step that was too small at node VCM after 1.13 us, and draws 3 and 5 and the five draws at +0.5 FS did not finish before the run was stopped.
