@@ -71,5 +71,14 @@ A second run of the same deck at ss_cold (a scratch copy with trtol = 40 that al
 
 ## Mismatch
 
-- DC error at -0.5 FS over fixed-seed draws at tt: draws 1 and 2 read 0.26% FS each. Draw 4 stopped with a time step that was too small at node VCM after 1.13 us, and draws 3 and 5 and the five draws at +0.5 FS did not finish before the run was stopped.
+- DC error over five fixed-seed draws at tt, run again on its own (`signoff sim crossings/dewkay_crossings.toml mod_dc --corner tt --samples 5`, 13:38 to 14:22, the circuit of this table): six of the ten records read 0.26% FS, one bit of 768, against the 1% row. Four stopped with a time step too small at node VCM, at the same point as in the first run where they overlap, so the row is not measured.
+
+| draw | -0.5 FS (% FS) | +0.5 FS (% FS) |
+|---|---|---|
+| 1 | 0.26 | 0.26 |
+| 2 | 0.26 | stopped at 2.041 us |
+| 3 | 0.26 | stopped at 1.681 us |
+| 4 | stopped at 1.131 us | stopped at 2.086 us |
+| 5 | 0.26 | 0.26 |
+
 - Window width and Rfb1 path weight: not reached in this run. The clock generator's own run of window_mismatch over 30 draws at tt gave 2.14 ps (W), 1.84 ps (WB) and 0.078% (Rfb1), against 1 ps and 0.05% (clocking notes).
