@@ -183,7 +183,9 @@ did, and the run or test that covers it. Figures are from the schematic, from th
        (110.1 kohm, 3.70 kohm).
      - int2_ac, ``make loop`` (-70.6 dBFS worst in-band noise at the corners' own RC), int1_noise
        (.noise estimate). OTA1 alone is 4.4 nV/sqrt(Hz) at 1 MHz on its input at tt, but the
-       nulling path adds about 95 nV/sqrt(Hz) at VIN at 1 MHz (integrator notes), which is open.
+       nulling path adds about 68 nV/sqrt(Hz) at VIN at 1 MHz, which is open. A nulling loop
+       slowed after settling removed that share but uncovered OTA1's own mirror flicker, which
+       the fast loop had suppressed (integrator notes).
    * - 20
      - OUT2 reached 303 mV at x = 0.75 at ss_cold with RC 0.82 in the loop model.
      - moderate
@@ -192,10 +194,10 @@ did, and the run or test that covers it. Figures are from the schematic, from th
    * - 21
      - mod_dc took 15 minutes of one thread and CI 32 to 34 minutes.
      - moderate
-     - 100 ps largest step and trtol = 40 in the modulator records, checked once against
-       reltol = 1e-4 (modulator notes).
-     - One mod_dc run at tt took 8.0 minutes of one thread on the first-landing circuit. The
-       closing CI time is in the README.
+     - 100 ps largest step and trtol = 20 in the modulator records, checked once against
+       reltol = 1e-4 (modulator notes). comp_offset steps at up to 100 ps.
+     - One mod_dc run at tt takes about 10 minutes of one thread, over the 8 aimed at. Looser
+       tolerances stop runs at VCM (modulator notes). The closing CI time is in the README.
    * - 22
      - A chopper at the pair drains would leave the cascodes' VGS mismatch unchopped.
      - serious
