@@ -34,7 +34,7 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 
 ## Results
 
-The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the CI run of 2026-12-23 08:41 to 09:28 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/dewkay.toml`). Nothing here is from an extracted layout or from the model, which are not built yet.
+The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the CI run of 2026-12-23 14:26 to 14:51 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/dewkay.toml`). Every row that this run shares with the run of 08:41 read the same, except the comparator offset sigma (4.41 mV then, with a finer time step). Nothing here is from an extracted layout or from the model, which are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from the schematic netlists (with junction areas and esti
 | int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | 59.7 | 59.7 | 60.0 | met |
 | bias settling, later of supply ramp and release from zero (ns), bias_startup | at most 300 | 17.2 | 18.5 | 16.4 | met |
 | comparator decision at 5 mV (ns), comp_delay, through the clock driver stages | at most 0.8 | | 0.672 | | met (row at ss_cold) |
-| comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.41 | | | met |
+| comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.48 | | | met |
 | int1 DC error with the nulling loop, every one of 30 draws (% FS), int1_offset, own row | -0.4 to 0.4 | -0.31 to 0.33 | | | met |
 | the same, every one of 5 draws at ff_hot, own row | -0.4 to 0.4 | | | -0.95 to -0.08 | missed, pending |
 | latest decision before its window (ns), mod_dc, own row | at least 0 | 0.95 | 0.14 | 1.09 | met |
@@ -73,9 +73,9 @@ Other figures:
 | op-amp bias current (uA), bias_startup | 21.2 | 12.2 | 36.4 |
 | tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` with trtol = 40, no device noise | 61.4, 69.0, -68.5, -71.5 | 52.5, 57.7, -56.5, -61.3 | |
 
-The nulling loop's noise is the largest open item. Its bandwidth of a few MHz, set by the 0.3 us it has to settle in, passes the noise of its filter and chopper switches into the band, and that alone limits a -6 dBFS tone to about 58 dB at tt and 54 dB at ss_cold. The tone record at ss_cold also shows HD2 at -56.5 dBc, which is not explained yet. Both are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
+The nulling loop's noise is the largest open item. Its bandwidth of a few MHz, set by the 0.3 us it has to settle in, passes the noise of its filter and chopper switches into the band, and that alone limits a -6 dBFS tone to about 58 dB at tt and 54 dB at ss_cold. A loop slowed after settling removes that share but uncovers ota1's own flicker noise, so the fix lies in ota1's first stage as well (integrator notes). The overload recovery at ss_cold is held up by the same loop, which winds up while the input is overloaded (doc/crossings.md). The tone record at ss_cold also shows HD2 at -56.5 dBc, which is not explained yet. Both are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
 
-One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 and the machine loaded. The CI run above took 46.7 minutes on eight cores, with the crossing and tone runs beside it.
+One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 (10.2 to 10.5 minutes in the CI run above, with all eight cores busy). The CI run above took 25.3 minutes on eight cores with nothing else running.
 
 ![Modulator at tt on a 1.5625 MHz tone](doc/plots/modulator_tone.png)
 
