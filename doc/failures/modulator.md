@@ -33,7 +33,7 @@ With the largest step set to 100 ps (it had defaulted to the 20 ps output step),
 
 ## Run time of mod_dc, third pass, and steps at VCM
 
-The issue of the second pass stays open: one mod_dc run at tt and +0.5 FS takes about 10 minutes of one thread on a quiet machine and 13.5 minutes beside seven other runs, against 8 aimed at. Each of the runs below is the whole record at tt and +0.5 FS of the circuit landed before the two-gear nulling loop (scratch runs of the sign-off deck, other runs beside them).
+The issue of the second pass stays open: one mod_dc run at tt and +0.5 FS takes about 10 minutes of one thread on a quiet machine and 13.5 minutes beside seven other runs, against 8 aimed at. Each of the runs below is the whole record at tt and +0.5 FS of the landed circuit (scratch runs of the sign-off deck, other runs beside them).
 
 | change | run time (min) | outcome |
 |---|---|---|
@@ -45,7 +45,7 @@ The issue of the second pass stays open: one mod_dc run at tt and +0.5 FS takes 
 - Cause: 91% of the time goes into loading the device models (ngspice's rusage over the first 0.4 us: 9785 time points, 1475 rejected, four iterations a point). The step is set by the edges of every slot, so neither the solver nor the largest step is the lever, and a looser tolerance makes the run fragile.
 - The two stopped runs, and three more variants of them, all stopped 1.4 to 1.6 ns after a rising clock edge. With ideal 190 ohm resistors in place of the rppd units in the comparators' VCM networks both settings ran through, but a longer rppd (10u by 7.04u) and a transmission gate in their place did not in the looser-tolerance setting. The networks are therefore not the whole cause, and the VCM item stays open in the pending list.
 - The stops are repeatable. Mismatch draw 4 at tt and -0.5 FS stops at 1.13146 us in every run. With ideal 190 ohm resistors, or with a transmission gate (N 48u, P 96u at L = 0.5 um) in place of the rppd units, the same draw ran past that point to 1.25 us, where the test ended. A transmission gate tracks ota2's output with the process better than rppd does, but it brings several hundred fF of channel to VN, and its effect on the decision margin at ss_cold was not measured.
-- rsil units (0.5u by 12.5u, 186 ohm at tt) in place of the rppd units ran past the stop points of three of the four draws that stopped in the mismatch run of 14:00 (draw 4 at -0.5 FS, draws 2 and 3 at +0.5 FS), but draw 4 at +0.5 FS then stopped at 1.65396 us instead of 2.08646 us. Every stop so far falls 1.46 ns after the start of a rising clock edge, about 0.16 ns after the clock has fallen. The resistor is therefore not the cause, and the event at that point of the slot is the next thing to look at.
+- rsil units (0.5u by 12.5u, 186 ohm at tt) in place of the rppd units ran past the stop points of three of the four draws that stopped in the mismatch run of 13:38 (draw 4 at -0.5 FS, draws 2 and 3 at +0.5 FS), but draw 4 at +0.5 FS then stopped at 1.65396 us instead of 2.08646 us. Every stop so far falls 1.46 ns after the start of a rising clock edge, about 0.16 ns after the clock has fallen. The resistor is therefore not the cause, and the event at that point of the slot is the next thing to look at.
 - A simulator-side cure was tried on the same draws. gmin = 1e-10 left draw 4 at -0.5 FS stopping at exactly 1.13146 us. rshunt = 1e9 let it pass, and draw 3 at +0.5 FS too, but draw 4 at +0.5 FS then stopped at 0.62646 us, again 1.46 ns after a rising clock edge. From the comparator clock lead (about 1.4 ns before its window opens), that point falls shortly after a comparator's clock edge, while it decides. This is inferred from the timing and was not traced in a waveform.
 - What was changed: comp_offset had no largest step, so it stepped at 10 ps over its 2 us ramp and took about a minute of one thread a draw (30 minutes of CPU in CI). With a 100 ps largest step a draw takes 19 s, and in three draws at tt the offset moved by less than one 0.5 mV step of the ramp (-3.75, 0.99 and 3.26 mV against -3.83, 0.54 and 3.19 mV).
 
