@@ -73,7 +73,7 @@ Other figures:
 | op-amp bias current (uA), bias_startup | 21.2 | 12.2 | 36.4 |
 | tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` with trtol = 40, no device noise | 61.4, 69.0, -68.5, -71.5 | 52.5, 57.7, -56.5, -61.3 | |
 
-The nulling loop's noise is the largest open item. Its bandwidth of a few MHz, set by the 0.3 us it has to settle in, passes the noise of its filter and chopper switches into the band, and that alone limits a -6 dBFS tone to about 58 dB at tt and 54 dB at ss_cold. A loop slowed after settling removes that share but uncovers ota1's own flicker noise, so the fix lies in ota1's first stage as well (integrator notes). The overload recovery at ss_cold is held up by the same loop, which winds up while the input is overloaded (doc/crossings.md). The tone record at ss_cold also shows HD2 at -56.5 dBc, which is not explained yet. Both are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
+The nulling loop's noise is the largest open item. Its bandwidth of a few MHz, set by the 0.3 us it has to settle in, passes the noise of its filter and chopper switches into the band, and that alone limits a -6 dBFS tone to about 58 dB at tt and 54 dB at ss_cold. A loop slowed after settling removes that share but uncovers ota1's own flicker noise, so the fix lies in ota1's first stage as well (integrator notes). The overload recovery at ss_cold is held up by the same loop, which winds up while the input is overloaded (doc/crossings.md). The tone record at ss_cold also shows HD2 at -56.5 dBc, which is not explained yet. These are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
 
 One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 (10.2 to 10.5 minutes in the CI run above, with all eight cores busy). The CI run above took 25.3 minutes on eight cores with nothing else running.
 
