@@ -41,41 +41,41 @@ xcc CM OUT cap_cmim w=25e-6 l=25e-6 $ 0.94 pF
 * An auxiliary pair, chopped at its input and output by CH and CHB, integrates the filtered S1 - VCM
 * onto NUL, and NUL steers a small pair on the first-stage drains. The filter keeps the window pulses
 * off the choppers, and its capacitor returns to INP so that SF follows VCM during the supply ramp.
-xrlp INN SF VSS rppd w=2e-6 l=77.1e-6 b=0 $ 10 kohm
-xclp SF INP cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, 8 MHz
+xrlp INN SF VSS rppd w=4e-6 l=38.55e-6 b=0 $ 2.5 kohm, its thermal noise reaches S1 inside the loop bandwidth
+xclp SF INP cap_cmim w=73e-6 l=73e-6 $ 8 pF, 8 MHz
 
 * INPUT CHOPPER
-xsian SF CH GA VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ at VCM both halves are near threshold at ss_cold, 0.5u/0.5u left the loop gain too low there
-xsiap SF CHB GA VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsibn INP CH GB VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsibp INP CHB GB VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsjan SF CHB GB VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsjap SF CH GB VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsjbn INP CHB GA VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsjbp INP CH GA VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xsian SF CH GA VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u $ at VCM both halves are near threshold at ss_cold, and their thermal noise reaches S1 inside the loop bandwidth
+xsiap SF CHB GA VDD sg13_lv_pmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
+xsibn INP CH GB VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u
+xsibp INP CHB GB VDD sg13_lv_pmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
+xsjan SF CHB GB VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u
+xsjap SF CH GB VDD sg13_lv_pmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
+xsjbn INP CHB GA VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u
+xsjbp INP CH GA VDD sg13_lv_pmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
 
 * AUXILIARY PAIR
-xmat TA NT VSS VSS sg13_lv_nmos w=18u l=0.5u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 22 uA at tt
-xma1 PA GA TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xma2 PB GB TA VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xma1c QA VC PA VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ cascodes raise the DC gain, whose error NUL cannot chop away
-xma2c QB VC PB VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmaa QA G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xmab QB G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmat TA NT VSS VSS sg13_lv_nmos w=72u l=0.5u ng=12 as=12.18p ad=10.44p ps=88.06u pd=75.48u $ 88 uA at tt
+xma1 PA GA TA VSS sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u $ gm sets the loop bandwidth with CN, and the injected noise goes as 1/gm
+xma2 PB GB TA VSS sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+xma1c QA VC PA VSS sg13_lv_nmos w=16u l=0.25u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ cascodes raise the DC gain, whose error NUL cannot chop away
+xma2c QB VC PB VSS sg13_lv_nmos w=16u l=0.25u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+xmaa QA G VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+xmab QB G VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 
 * OUTPUT CHOPPER
 * The two mirror halves swap roles each phase, which chops the output and averages out their mismatch.
-xsoan QA CH G VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsoap QA CHB G VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsobn QB CH NUL VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsobp QB CHB NUL VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsqbn QB CHB G VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsqbp QB CH G VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsqan QA CHB NUL VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsqap QA CH NUL VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xsoan QA CH G VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xsoap QA CHB G VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+xsobn QB CH NUL VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xsobp QB CHB NUL VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+xsqbn QB CHB G VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xsqbp QB CH G VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+xsqan QA CHB NUL VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xsqap QA CH NUL VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 
 * INTEGRATOR
-xcn NUL VSS cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF
+xcn NUL VSS cap_cmim w=73e-6 l=73e-6 $ 8 pF, with the auxiliary gm it sets the loop bandwidth, and the noise let into S1 goes as 1/C
 
 * NULLING PAIR
 xmnt TN NT VSS VSS sg13_lv_nmos w=72u l=0.5u ng=12 as=12.18p ad=10.44p ps=88.06u pd=75.48u $ 92 uA at tt, a range of about +/-20 mV at the input
@@ -91,8 +91,8 @@ xmhn1 RST TMR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.
 xmhp1 RST TMR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmhn2 RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmhp2 RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xshn NUL RST G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ wide, it carries the auxiliary current while held
-xshp NUL RSTB G VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xshn NUL RST G VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ wide, it carries the auxiliary current while held
+xshp NUL RSTB G VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 
 * WIRING
 xw1 X2 VSS cparasitic c=10f

@@ -182,10 +182,10 @@ did, and the run or test that covers it. Figures are from the schematic, from th
        and load were widened. loop.py takes each corner's op-amp figures and refits Rfb2 and Rz
        (110.1 kohm, 3.70 kohm).
      - int2_ac, ``make loop`` (-70.6 dBFS worst in-band noise at the corners' own RC), int1_noise
-       (.noise estimate). OTA1 alone is 4.4 nV/sqrt(Hz) at 1 MHz on its input at tt, but the
-       nulling path adds about 68 nV/sqrt(Hz) at VIN at 1 MHz, which is open. A nulling loop
-       slowed after settling removed that share but uncovered OTA1's own mirror flicker, which
-       the fast loop had suppressed (integrator notes).
+       (.noise estimate). OTA1 alone is 4.2 nV/sqrt(Hz) at 1 MHz on its input at tt. The nulling
+       path's share fell from about 68 to 31 nV/sqrt(Hz) at VIN at 1 MHz with its auxiliary stage
+       and capacitor scaled by four, and the band total is 85 and 93 uV at tt and ss_cold against
+       the 44 uV of the budget, which stays open (integrator notes).
    * - 20
      - OUT2 reached 303 mV at x = 0.75 at ss_cold with RC 0.82 in the loop model.
      - moderate

@@ -68,12 +68,12 @@ Other figures:
 | S1 minus VCM, mean over the record (mV), mod_dc | -0.04 to 0.01 | -0.29 to -0.22 | 0.38 to 0.47 |
 | mean charge width of a window (ps), clkgen_windows | 2571 | 2609 | 2563 |
 | int2 op-amp unity gain (MHz), int2_ac | 891 | 589 | 1215 |
-| int1 input noise at VIN, 1 MHz (nV/rtHz) and 10 kHz to 3.125 MHz (uV rms), int1_noise run alone with `signoff sim`, .noise estimate | 73.5, 132 | 118, 195 | |
-| ota1's own share at its input, 1 MHz (nV/rtHz), int1_noise | 4.4 | 5.4 | |
+| int1 input noise at VIN, 1 MHz (nV/rtHz) and 10 kHz to 3.125 MHz (uV rms), int1_noise run alone with `signoff sim`, .noise estimate | 43.5, 84.9 | 49.4, 92.7 | 44.4, 86.3 |
+| ota1's own share at its input, 1 MHz (nV/rtHz), int1_noise | 4.2 | 5.4 | 4.0 |
 | op-amp bias current (uA), bias_startup | 21.2 | 12.2 | 36.4 |
-| tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` with trtol = 40, no device noise | 61.4, 69.0, -68.5, -71.5 | 52.5, 57.7, -56.5, -61.3 | |
+| tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` run of 19:05 to 20:25 with trtol = 20 (the tt record with a breakpoint source), circuit before the comparator latch change, no device noise | 58.7, 66.4, -69.3, -66.0 | 53.1, 60.8, -63.8, -63.5 | |
 
-The nulling loop's noise is the largest open item. Its bandwidth of a few MHz, set by the 0.3 us it has to settle in, passes the noise of its filter and chopper switches into the band, and that alone limits a -6 dBFS tone to about 58 dB at tt and 54 dB at ss_cold. A loop slowed after settling removes that share but uncovers ota1's own flicker noise, so the fix lies in ota1's first stage as well (integrator notes). The overload recovery at ss_cold is held up by the same loop, which winds up while the input is overloaded (doc/crossings.md). The tone record at ss_cold also shows HD2 at -56.5 dBc, which is not explained yet. These are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
+The noise of int1 is the largest open item. The nulling loop has to settle within 0.3 us of the bias, so its bandwidth is a few MHz, and inside it the noise of its filter resistor and auxiliary stage reaches S1 as ota1's own would. With the auxiliary stage and its capacitor four times their first sizes the band noise at VIN is 85 to 93 uV over the corners, about 62 dB below a -6 dBFS tone, against the 44 uV of the plan's budget (integrator notes). The tone records fall short of the 62 dB and -70 dBc aimed at, at ss_cold by 9 dB with HD2 and HD3 near -64 dBc, and the cause is not found yet. One record of 4096 decisions scatters by about 3 dB with the tone's phase, and at tt the harmonics moved by 5 dB between records that differed only in the simulator's time steps (modulator notes). These are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
 
 One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 (10.2 to 10.5 minutes in the CI run above, with all eight cores busy). The CI run above took 25.3 minutes on eight cores with nothing else running.
 
@@ -100,7 +100,7 @@ bash .ci/run                                               # the tests exactly a
 
 Two longer runs are kept outside CI. Their results are in the tables above and in doc/crossings.md:
 
-- `make tone` runs 4096 decisions on a -6 dBFS tone at tt and ss_cold (about 40 minutes of one thread each) and prints SNDR, SFDR, HD2 and HD3.
+- `make tone` runs 4096 decisions on a -6 dBFS tone at tt and ss_cold (about an hour of one thread each) and prints SNDR, SFDR, HD2 and HD3.
 - `make crossings` runs `signoff run crossings/dewkay_crossings.toml`: the short benches and mod_dc at -0.5 FS at the crossings of supply, temperature and passives, mod_dc with a 100 ohm VCM source, the overload recovery, the DC rows over five mismatch draws and the window and Rfb1 mismatch over 30 draws.
 
 ## Documents

@@ -1,6 +1,6 @@
 # Crossings, overload and mismatch
 
-These results come from one `make crossings` run of 2026-12-23 (08:24 to 09:18, `signoff run crossings/dewkay_crossings.toml` on the schematic netlists of the final circuit, mod_dc with trtol = 20). We stopped the run at 09:18, before its last mismatch draws and the window and Rfb1 mismatch draws had run, so that CI had the machine. The mod_dc records were read again with the final post script, which judges the nulling loop by the drift of S1 (the run itself still used a check on NUL). Every figure is from the schematic.
+These results come from one `make crossings` run of 2026-12-23 (19:05 to 20:08, `signoff run crossings/dewkay_crossings.toml -j 6` on the schematic netlists, mod_dc and mod_overload with trtol = 20), on the circuit with the nulling loop's auxiliary stage and capacitor scaled by four (integrator notes). Every figure is from the schematic. The run ended SIGNOFF FAIL on the three mismatch sigma rows alone, which stand in signoff/pending as path_weight_mismatch.
 
 The crossings put the process corner against the other end of the supply range, and the passives against the transistors:
 
@@ -15,17 +15,17 @@ The crossings put the process corner against the other end of the supply range, 
 
 | figure (row) | ss_cold_hv | ff_hot_lv | ff_hot_rc_slow | ss_cold_rc_fast |
 |---|---|---|---|---|
-| int1 DC gain (dB, at least 40) | 79.1 | 56.7 | 68.3 | 81.1 |
-| int1 unity gain (MHz, at least 300) | 424 | 640 | 601 | 448 |
-| int1 phase margin (deg, at least 55) | 64.4 | 57.7 | 63.9 | 56.8 |
+| int1 DC gain (dB, at least 40) | 79.1 | 56.8 | 68.3 | 81.1 |
+| int1 unity gain (MHz, at least 300) | 427 | 643 | 605 | 450 |
+| int1 phase margin (deg, at least 55) | 64.2 | 57.5 | 63.7 | 56.8 |
 | ota1 least VDS - VDsat (mV) | 9.9 | -17.0 | 26.9 | 8.5 |
 | int2 phase margin (deg, at least 55) | 61.1 | 59.3 | 64.8 | 56.1 |
 | int2 unity gain of A (MHz) | 809 | 1001 | 983 | 757 |
 | bias settling (ns, at most 300) | 17.2 | 16.2 | 18.4 | 15.5 |
 | comparator decision at 5 mV (ns, at most 0.8) | 0.326 | 0.326 | 0.239 | 0.671 |
-| window width spread (ps, at most 2) | 0.08 | 0.66 | 0.76 | 0.78 |
-| one against a zero, worst path (ps, at most 5) | 0.8 | 11.8 | 12.2 | -22.9 |
-| mean charge width (ps) | 2565 | 2580 | 2566 | 2602 |
+| window width spread (ps, at most 2) | 0.08 | 0.66 | 0.76 | 0.77 |
+| one against a zero, worst path (ps, at most 5) | 1.1 | 12.3 | 12.3 | -22.5 |
+| mean charge width (ps) | 2564 | 2580 | 2566 | 2602 |
 | comparator clock lead (ps, at least 1000) | 1428 | 1440 | 1390 | 1546 |
 
 Every specification row holds at the crossings. ota1 leaves saturation at ff, 1.08 V, 125 C (xmb5 17 mV out, as in the integrator notes), and its rows still hold there. The charge balance of a one against a zero misses at three of the four crossings, as it does at the corners.
@@ -34,15 +34,15 @@ Every specification row holds at the crossings. ota1 leaves saturation at ff, 1.
 
 | run | DC error (% FS, at most 2) | latest decision (ns, at least 0) | S1 drift (mV) | power (mW) |
 |---|---|---|---|---|
-| ss_cold_hv | 0.00 | 1.00 | 0.005 | 3.45 |
-| ff_hot_lv | 0.52 | 1.04 | 0.018 | 5.14 |
-| ff_hot_rc_slow | 0.78 | 1.09 | 0.000 | 6.54 |
-| ss_cold_rc_fast | 1.56 | 0.41 | -0.314 | 2.43 |
-| tt with a 100 ohm VCM source | 0.26 | 1.02 | 0.016 | 4.03 |
-| ss_cold with a 100 ohm VCM source | 1.56 | 0.002 | 0.088 | 2.05 |
+| ss_cold_hv | 0.26 | 0.98 | -0.045 | 3.52 |
+| ff_hot_lv | 0.52 | 1.04 | -0.022 | 5.26 |
+| ff_hot_rc_slow | 0.52 | 1.10 | 0.000 | 6.69 |
+| ss_cold_rc_fast | 1.30 | 0.36 | -0.036 | 2.47 |
+| tt with a 100 ohm VCM source | 0.00 | 1.05 | -0.010 | 4.12 |
+| ss_cold with a 100 ohm VCM source | 1.82 | 0.46 | 0.041 | 2.09 |
 
-- At ss_cold_rc_fast the average of S1 wanders by about 0.6 mV between groups of eight chopper periods, so the post script fails the run (S1 drift above 0.2 mV). The DC error read without that check is 1.56% FS. The wander comes from the nulling loop, whose noise is open in the pending list.
-- With a 100 ohm VCM source at ss_cold the latest decision came 2 ps before its window. The row holds, but with no margin to speak of.
+- With the first nulling loop the average of S1 wandered by about 0.6 mV at ss_cold_rc_fast and the post script failed the run. With the scaled loop it holds within 0.04 mV.
+- The 100 ohm VCM source at ss_cold reads 1.82% FS, which is what the ss_cold corner read with 50 ohm at -0.5 FS in the CI run before the loop was scaled.
 
 ## Overload
 
@@ -50,35 +50,24 @@ The input was held at +1.5 FS from 0.72 us and at -1.5 FS from 1.72 us, then ret
 
 | corner | recovery (frames, aim at most 64) | largest OUT1, OUT2 - VCM in overload (mV) | largest OUT1, OUT2 - VCM from 64 frames after the return (mV) |
 |---|---|---|---|
-| tt | 15 | 609, 605 | 121, 90 |
-| ss_cold | 87 | 549, 544 | 88, 69 |
+| tt | 12 | 605, 606 | 110, 80 |
+| ss_cold | 35 | 546, 544 | 88, 72 |
 
-Both integrators run into the rails during overload at both corners. The modulator recovers within 15 frames at tt but needs 87 at ss_cold, over the 64 aimed at. This is listed in signoff/pending.
+Both integrators run into the rails during overload at both corners, and the modulator is back within 12 frames at tt and 35 at ss_cold.
 
-A second run of the same deck at ss_cold (a scratch copy with trtol = 40 that also saved S1, NUL and G) read 95 frames and shows where the time goes. The integrators are back near VCM about 0.2 us after the return, but the offset-nulling loop has wound up during the overload.
-
-| time (us) | S1 - VCM (mV) | NUL - G (mV) | OUT1 - VCM (mV) |
-|---|---|---|---|
-| 1.50, in +1.5 FS | 47.2 | 512.6 | -538 |
-| 2.50, in -1.5 FS | -44.7 | -335.8 | 529 |
-| 2.90 | 13.7 | -155.7 | 5 |
-| 3.10 | 7.5 | -57.4 | 5 |
-| 3.30 | 2.2 | -18.4 | -1 |
-| 3.50 | 1.1 | -8.5 | 3 |
-
-- Cause: with the op-amp saturated, S1 leaves VCM by about 45 mV, and the auxiliary stage integrates that onto NUL at its full current until NUL is several hundred mV from G. The nulling pair is then steered fully to one side, so after the return ota1 carries an offset of 10 to 20 mV at S1 (10 to 20% FS) until NUL has come back, which takes about 0.6 us at ss_cold.
-- Not fixed. The loop needs an anti-windup, for example a clamp of NUL - G just outside the range that the worst mismatch draw needs, or a hold of the auxiliary output while the filtered S1 is far from VCM. A clamp adds leakage on NUL, which int1_offset_hot would have to show harmless at 125 C.
+With the first nulling loop the ss_cold record needed 87 frames. A scratch copy of the deck that also saved S1, NUL and G showed why: with the op-amp saturated, S1 left VCM by about 45 mV, the auxiliary stage drove NUL several hundred mV away from G, and after the return ota1 carried 10 to 20 mV at S1 until NUL had come back, about 0.6 us. The scaled auxiliary stage has four times the current on four times the capacitor, so its slew rate is the same. We have not saved NUL in the new record, so what shortened the recovery is not shown. The loop still has no anti-windup.
 
 ## Mismatch
 
-- DC error over five fixed-seed draws at tt, run again on its own (`signoff sim crossings/dewkay_crossings.toml mod_dc --corner tt --samples 5`, 13:38 to 14:22, the circuit of this table): six of the ten records read 0.26% FS, one bit of 768, against the 1% row. Four stopped with a time step too small at node VCM, at the same point as in the first run where they overlap, so the row is not measured.
+- DC error over five fixed-seed draws at tt (row dc_mismatch, at most 1% FS): every one of the ten records ran through and read 0.00 or 0.26% FS, one bit of 768 at most.
 
 | draw | -0.5 FS (% FS) | +0.5 FS (% FS) |
 |---|---|---|
-| 1 | 0.26 | 0.26 |
-| 2 | 0.26 | stopped at 2.041 us |
-| 3 | 0.26 | stopped at 1.681 us |
-| 4 | stopped at 1.131 us | stopped at 2.086 us |
-| 5 | 0.26 | 0.26 |
+| 1 | 0.00 | 0.00 |
+| 2 | 0.00 | 0.26 |
+| 3 | 0.26 | 0.26 |
+| 4 | 0.26 | 0.00 |
+| 5 | 0.26 | 0.00 |
 
-- Window width and Rfb1 path weight: not reached in this run. The clock generator's own run of window_mismatch over 30 draws at tt gave 2.14 ps (W), 1.84 ps (WB) and 0.078% (Rfb1), against 1 ps and 0.05% (clocking notes).
+- Window width and Rfb1 path weight over 30 draws at tt (window_mismatch): 2.09 ps (W), 1.86 ps (WB) and 0.086% (Rfb1), against 1 ps and 0.05%. They stay in signoff/pending as path_weight_mismatch.
+- With the first nulling loop four of these ten records had stopped with a time step too small at node VCM. None did here, but two tone records of 10.6 us did (modulator notes), so the stops are not gone.

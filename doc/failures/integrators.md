@@ -123,7 +123,7 @@ The nulling loop holds the average of S1 at VCM. An auxiliary pair senses S1 thr
 - At ff_hot every draw settled (NUL moving at most 0.08 mV a period), but S1 stayed up to 0.93 mV above VCM with NUL 40 mV from its start. The auxiliary stage's DC gain is about 40 at 125 C, so the residual grows with the offset that a draw needs nulled. A second gain stage, or cascodes on the auxiliary mirror as well, is the next step.
 - Note that NUL moves about 0.36 mV a chopper period for each 0.1 mV of error at S1, so int1_offset fails a run whose NUL still moves more than 0.5 mV over any averaged period.
 
-## Noise of the nulling loop (open)
+## Noise of the nulling loop, first sizes
 
 Inside its bandwidth the nulling loop makes the average of S1 follow the auxiliary input, so the noise of the filter resistor, the input chopper switches and the auxiliary pair and mirror reaches VIN multiplied by 1 + 4 Rin/Rfb1, as ota1's own noise would. int1_noise at tt (a .noise estimate with the chopper held in one phase) reads 128 nV/rtHz at 100 kHz and 99 nV/rtHz at 1 MHz at VIN, of which the nulling path is 126 and 95, and 172 uV rms from 10 kHz to 3.125 MHz. At ss_cold the input chopper gates at VCM = 0.54 V are barely on, and the nulling path alone reads 324 nV/rtHz at 1 MHz (515 uV rms in the band). The resistors alone give 22 nV/rtHz. The auxiliary flicker noise in that figure would be chopped in operation, but the thermal part alone is several times the 25 nV/rtHz of the noise budget.
 
@@ -149,3 +149,17 @@ The noise result is the lasting one. In the slow gear (int1_noise with the count
 - A slow gear five or twenty times faster (about 100 and 400 kHz) gave 99.6 and 87.2 uV at tt.
 
 So the noise in the band has two sources that trade against each other through the loop bandwidth, and neither gear alone reaches the budget. The next step is on ota1 itself, a first stage whose flicker noise is low without a long mirror (for example a degenerated or PMOS-input first stage), together with a nulling loop of a few hundred kHz. The branch's files are not kept in the repository.
+
+## Nulling loop scaled for noise
+
+Inside the loop bandwidth the average of S1 follows the auxiliary input, so the noise the loop lets into S1 is its input noise density over its bandwidth. The bandwidth goes as gm_aux times the nulling pair's share of ota1's gm over C_NUL, and the device noise as 1/gm_aux, so at a fixed bandwidth (the 0.3 us settling) only a larger gm_aux with a larger C_NUL lowers the injected device noise, and a smaller filter resistor lowers the filter's share. A slower loop lowers the injected noise as well, but it leaves ota1's own flicker noise in the band and it does not settle in time.
+
+- Fix: the auxiliary stage is four times wider at four times the current (88 uA tail at tt), C_NUL is 8 pF, the filter is 2.5 kohm with 8 pF to INP (8 MHz as before), and the output chopper and hold switches are four times wider. The input chopper switches are 24u NMOS and 48u PMOS, because at ss_cold their channel resistance at VCM was the largest source left (38 uV in the band per NMOS switch at 8u).
+- int1_noise (`signoff sim signoff/dewkay.toml int1_noise`, schematic, .noise estimate with the chopper held) at tt, ss_cold and ff_hot: 43.5, 49.4 and 44.4 nV/rtHz at VIN at 1 MHz and 84.9, 92.7 and 86.3 uV rms from 10 kHz to 3.125 MHz, against 73.5, 118 and 70.1 nV/rtHz and 132, 195 and 126 uV before. At tt the remaining sources in the band are the filter resistor (33 uV), the auxiliary pair and loads (about 24 to 28 uV each), Rin (22 uV), the four Rfb1 (30 uV together), and ota1's mirror and the bias cell (15 to 20 uV each).
+- The aux current costs 66 uA more, and the two capacitors add 12 pF of MIM.
+- Tried and not taken: the NUL capacitor returned to G (79 and 90 uV at tt and ss_cold) settles about four times slower, as in attempt 3, because its current comes back through the mirror diode. A replica diode NREF in place of G for the nulling pair and the capacitor (84 and 109 uV) was no better than VSS, because the common-mode noise it removes is small once the loop is fast.
+- Still above the plan's 25 nV/rtHz. Against a -6 dBFS tone the int1 noise alone is about 62 dB at tt and 61 dB at ss_cold. The item stays in the pending list with these figures.
+
+### Offset at ff_hot with the scaled loop (attempt 5)
+
+int1_offset with 5 draws at ff_hot (`signoff sim ... int1_offset --corner ff_hot --samples 5`) reads -0.98 to -0.12% FS (S1 0.07 to 0.95 mV above VCM), and 4 draws at tt read -0.25 to +0.06% FS, so scaling the loop did not change the residual. An operating point with 3 mV planted at ota1's pair shows the cause. At ff_hot the auxiliary cascodes are in triode (VDS 0.10 V against VDsat 0.20 V), because the auxiliary loads need a VSG of 0.65 V and G sits at 0.67 V, so the stage has a gain of about 48 against 133 at tt. Loads of 48u/1u or 64u/1u raise G to 0.85 to 0.88 V and the gain with it, but the nulling pair, whose gates are NUL and G, then leaves saturation and needs twice the NUL - G swing, so the residual at S1 grew (0.67 mV against 0.57 mV for 3 mV planted). A level shift between G, NUL and the nulling pair, or a nulling pair of the other type, is the next step. The row stays pending.

@@ -49,6 +49,31 @@ The issue of the second pass stays open: one mod_dc run at tt and +0.5 FS takes 
 - A simulator-side cure was tried on the same draws. gmin = 1e-10 left draw 4 at -0.5 FS stopping at exactly 1.13146 us. rshunt = 1e9 let it pass, and draw 3 at +0.5 FS too, but draw 4 at +0.5 FS then stopped at 0.62646 us, again 1.46 ns after a rising clock edge. From the comparator clock lead (about 1.4 ns before its window opens), that point falls shortly after a comparator's clock edge, while it decides. This is inferred from the timing and was not traced in a waveform.
 - What was changed: comp_offset had no largest step, so it stepped at 10 ps over its 2 us ramp and took about a minute of one thread a draw (30 minutes of CPU in CI). With a 100 ps largest step a draw takes 19 s, and in three draws at tt the offset moved by less than one 0.5 mV step of the ramp (-3.75, 0.99 and 3.26 mV against -3.83, 0.54 and 3.19 mV).
 
+## Steps at VCM in the tone records
+
+With the nulling loop scaled for noise, `make tone` at tt stopped with a time step too small at node VCM at 2.379 us, and again at 1.609 us with a 95 ps largest step. The ss_cold record ran through. Every mod_dc and mod_overload record of the crossing run and of the nine mod_dc runs at the corners ran through.
+
+- A rerun of the tt record that saved every node from 2.3775 us stopped at the same instant, 2.37896 us. The last accepted step was 28 ps long, and in it comparator 1's clock C1 rose from 0.43 to 0.72 V and its tail node fell from 0.49 to 0.15 V, with a kick of -19 mV on VN1 and -11 mV on OUT2. So the stops fall at the start of a comparator evaluation, 1.46 ns after a rising clock edge, where trtol = 20 lets the step grow over a fast edge.
+- The input chopper switches at VCM are not the cause. The same record with them at 8u and 16u stopped at 2.984 us.
+- Four variants of the tt record ran side by side from 19:53 (scratch copies of the mod_tone deck, the circuit before the comparator latch change below). Three ran through. The fourth, with reltol = 1e-4, was stopped after 102 minutes to free the machine for CI.
+
+| variant | SNDR (dB) | SFDR (dB) | HD2 (dBc) | HD3 (dBc) |
+|---|---|---|---|---|
+| breakpoint source (a PWL source into 1 kohm with corners every 50 ps from 0.15 to 0.45 ns after each falling clock edge) | 58.7 | 66.4 | -69.3 | -66.0 |
+| 20 ps largest step | 58.6 | 67.1 | -67.7 | -69.3 |
+| trtol at its default of 7 | 57.5 | 64.7 | -64.2 | -71.2 |
+
+- The three records differ only in the simulator's time steps, yet HD2 and HD3 move by 5 dB between them. Harmonics near -65 to -70 dBc in one record of 4096 decisions are therefore within the numerical scatter of the transient, and the SNDR within about 1 dB.
+- Open. The records in CI keep trtol = 20 and no breakpoint source. A cure in the benches needs the mod_dc figures and run time checked again.
+
+## Late decision at ss_cold after the nulling loop was scaled
+
+The nine mod_dc runs at the corners with the scaled nulling loop (scratch `signoff sim signoff/dewkay.toml mod_dc`) met every row except decision_margin, which read -0.114 ns at ss_cold and -0.5 FS. One decision of path 3 at 1.27 us was 10 ps after its window opened at the StrongARM and 114 ps at its reference driver.
+
+- Cause: OUT2 crossed VCM just as comparator 3 began to evaluate (+2.7 mV, then -12 mV after the kick of its own clock edge). The StrongARM's outputs sat balanced near 0.505 V for about 1.2 ns, although OUT2 had moved to -20 to -35 mV, because at 1.08 V and -40 C both its 1u PMOS latch devices and its NMOS latch devices are near threshold at that point, so the latch regenerates slowly from a balanced start.
+- Fix: the PMOS latch devices are 2u. comp_delay at ss_cold is 0.664 ns (0.672 before) and comp_offset sigma 4.24 mV over 30 draws (4.48 before).
+
+
 ## Nulling loop judged by single steps of NUL
 
 The first settling check in the mod_dc post script failed every run on the change of NUL over single chopper periods (0.5 mV, the limit that int1_offset uses with int1 alone). In the modulator NUL takes random steps of up to 1.1 mV from one period to the next at tt, with no trend, because the auxiliary path sees what is left of the shaped noise at S1 after its filter.
