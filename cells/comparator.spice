@@ -6,8 +6,8 @@ xinp fn INP tail VSS sg13_lv_nmos w=20u l=0.2u ng=4 as=4.35e-12 ad=2.9e-12 ps=1.
 xinn fp INN tail VSS sg13_lv_nmos w=20u l=0.2u ng=4 as=4.35e-12 ad=2.9e-12 ps=1.174e-05 pd=1.16e-06 ; 16u gave 0.60 ns, 24u 0.53 ns, 20u keeps input cap near 40 fF
 xln1 on op fn VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16e-12 ad=5.8e-13 ps=5.16e-06 pd=5.8e-07 ; 6u was slower, extra self-load
 xln2 op on fp VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16e-12 ad=5.8e-13 ps=5.16e-06 pd=5.8e-07
-xlp1 on op VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=5.8e-13 ad=5.8e-13 ps=4.58e-06 pd=4.58e-06 ; near cut-off at ss_cold; 2u speeds the regeneration from a balanced start there, 4u added load and 35 ps
-xlp2 op on VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=5.8e-13 ad=5.8e-13 ps=4.58e-06 pd=4.58e-06
+xlp1 on op VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06 ; near cut-off at ss_cold, 4u added load and 35 ps
+xlp2 op on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06
 
 * PRECHARGE
 xpre1 on CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06 ; fn within 2 mV of VDD 1 ns into reset, ss_cold

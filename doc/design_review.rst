@@ -56,8 +56,8 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - The path weight sigma is 0.137%, not 0.1%, and the worst of five draws is 3 dB worse.
      - moderate
      - Rfb1 is made of 2 um wide units. The window flip-flops are identical cells.
-     - window_mismatch over 30 fixed-seed draws at tt (make crossings) gave 2.14 ps for the window
-       width and 0.078% for Rfb1, against 1 ps and 0.05%. The model over five draws is on the
+     - window_mismatch over 30 fixed-seed draws at tt (make crossings) gave 2.09 ps for the window
+       width and 0.086% for Rfb1, against 1 ps and 0.05%. The model over five draws is on the
        pending list.
    * - 6
      - With OTA1 at 40 dB and 0.3 mV offset the DC error reaches the 1% typical limit.
@@ -81,7 +81,8 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - The project's row decision_margin, at least 0 ns at every corner and DC level.
        model_agreement is not built yet. Comparator kickback made one decision late at ss_cold
        during this work, and each comparator's VCM input now sees the source impedance of OUT2
-       (modulator notes).
+       (modulator notes). A later decision at ss_cold, on an input that crossed zero as the
+       comparator began to evaluate, is open in the pending list (modulator notes).
    * - 9
      - A bias that settles after the record starts passes a loose start-up row.
      - moderate

@@ -71,7 +71,7 @@ Other figures:
 | int1 input noise at VIN, 1 MHz (nV/rtHz) and 10 kHz to 3.125 MHz (uV rms), int1_noise run alone with `signoff sim`, .noise estimate | 43.5, 84.9 | 49.4, 92.7 | 44.4, 86.3 |
 | ota1's own share at its input, 1 MHz (nV/rtHz), int1_noise | 4.2 | 5.4 | 4.0 |
 | op-amp bias current (uA), bias_startup | 21.2 | 12.2 | 36.4 |
-| tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` run of 19:05 to 20:25 with trtol = 20 (the tt record with a breakpoint source), circuit before the comparator latch change, no device noise | 58.7, 66.4, -69.3, -66.0 | 53.1, 60.8, -63.8, -63.5 | |
+| tone, -6 dBFS at 488.28 kHz, 4096 decisions: SNDR, SFDR (dB), HD2, HD3 (dBc), `make tone` run of 19:05 to 20:25 with trtol = 20 (the tt record with a breakpoint source), no device noise | 58.7, 66.4, -69.3, -66.0 | 53.1, 60.8, -63.8, -63.5 | |
 
 The noise of int1 is the largest open item. The nulling loop has to settle within 0.3 us of the bias, so its bandwidth is a few MHz, and inside it the noise of its filter resistor and auxiliary stage reaches S1 as ota1's own would. With the auxiliary stage and its capacitor four times their first sizes the band noise at VIN is 85 to 93 uV over the corners, about 62 dB below a -6 dBFS tone, against the 44 uV of the plan's budget (integrator notes). The tone records fall short of the 62 dB and -70 dBc aimed at, at ss_cold by 9 dB with HD2 and HD3 near -64 dBc, and the cause is not found yet. One record of 4096 decisions scatters by about 3 dB with the tone's phase, and at tt the harmonics moved by 5 dB between records that differed only in the simulator's time steps (modulator notes). These are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
 
