@@ -41,7 +41,7 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - serious
      - dewkay/loop.py fits Rfb2 and Rz with both op-amp responses in the loop, using the gain and
        unity gain that int1_ac and int2_ac measure at each corner. With the bias cell's current
-       OTA2 reaches 891, 589 and 1215 MHz at tt, ss_cold and ff_hot and OTA1 543, 325 and 787 MHz,
+       OTA2 reaches 891, 589 and 1215 MHz at tt, ss_cold and ff_hot and OTA1 546, 326 and 791 MHz,
        not the 1 GHz and 500 MHz first aimed at (row 19).
      - int2_ac and int1_ac print ugb_mhz and the return-ratio crossover. The step response inside
        the loop is only seen through the DC rows of mod_dc and the tone records.
@@ -121,8 +121,8 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - serious
      - Every block testbench takes its bias from the bias cell, its clocks and windows from clkgen
        or the clock generator's own driver stages, and its next stage as load. OTA1 was resized
-       around the bias cell's current (tail 20 units of the bias branch, 1.8 mA at tt): 543, 325
-       and 787 MHz with 59.8, 62.1 and 58.1 degrees. The 360 MHz aimed at ss_cold was not reached,
+       around the bias cell's current (tail 20 units of the bias branch, 1.8 mA at tt): 546, 326
+       and 791 MHz with 59.7, 62.1 and 57.9 degrees. The 360 MHz aimed at ss_cold was not reached,
        because each 10 MHz there cost about 1 degree at ff_hot.
      - int1_ugb, int1_pm, int2_pm and int2_loop_pm at every corner; breaking the output sink of
        OTA1 back to 21 units failed int1_pm at ff_hot (43.4 degrees).

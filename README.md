@@ -34,39 +34,39 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 
 ## Results
 
-The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the CI run of 2026-12-23 14:26 to 14:51 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/dewkay.toml`). Every row that this run shares with the run of 08:41 read the same, except the comparator offset sigma (4.41 mV then, with a finer time step). Nothing here is from an extracted layout or from the model, which are not built yet.
+The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the CI run of 2026-12-23 21:47 to 22:18 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/dewkay.toml`). Nothing here is from an extracted layout or from the model, which are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.26, 0.26, 0.00 | 1.82, 0.78, 0.26 | 0.78, 0.26, 0.52 | met |
+| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.00, 0.26, 0.26 | 1.30, 0.78, 0.00 | 0.78, 0.52, 0.26 | met |
 | DC error at typical (% FS), mod_dc | at most 1 | 0.26 worst | | | met |
-| power (mW), mod_dc | at most 6 | 3.95 to 4.04 | 1.99 to 2.05 | 7.64 to 7.72 | met (row at tt) |
+| power (mW), mod_dc | at most 6 | 4.05 to 4.12 | 2.03 to 2.09 | 7.81 to 7.90 | met (row at tt) |
 | int1 op-amp DC gain (dB), int1_ac | at least 40 | 77.1 | 81.0 | 65.4 | met |
-| int1 op-amp unity gain (MHz), int1_ac | at least 300 | 543 | 325 | 787 | met |
-| int1 phase margin (deg), int1_ac | at least 55 | 59.8 | 62.1 | 58.1 | met |
+| int1 op-amp unity gain (MHz), int1_ac | at least 300 | 546 | 326 | 791 | met |
+| int1 phase margin (deg), int1_ac | at least 55 | 59.7 | 62.1 | 57.9 | met |
 | int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | 59.7 | 59.7 | 60.0 | met |
 | bias settling, later of supply ramp and release from zero (ns), bias_startup | at most 300 | 17.2 | 18.5 | 16.4 | met |
 | comparator decision at 5 mV (ns), comp_delay, through the clock driver stages | at most 0.8 | | 0.672 | | met (row at ss_cold) |
 | comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.48 | | | met |
-| int1 DC error with the nulling loop, every one of 30 draws (% FS), int1_offset, own row | -0.4 to 0.4 | -0.31 to 0.33 | | | met |
-| the same, every one of 5 draws at ff_hot, own row | -0.4 to 0.4 | | | -0.95 to -0.08 | missed, pending |
-| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.95 | 0.14 | 1.09 | met |
+| int1 DC error with the nulling loop, every one of 30 draws (% FS), int1_offset, own row | -0.4 to 0.4 | -0.33 to 0.25 | | | met |
+| the same, every one of 5 draws at ff_hot, own row | -0.4 to 0.4 | | | -0.98 to -0.12 | missed, pending |
+| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.92 | -0.11 | 1.09 | missed at ss_cold, pending |
 | int2 return-ratio phase margin (deg), int2_ac, own row | at least 55 | 59.7 | 59.7 | 60.0 | met |
 | int2 op-amp least VDS - VDsat (mV), int2_ac, own row | at least 20 | 101 | 39 | 138 | met |
-| window width spread (ps), clkgen_windows, own row | at most 2 | 0.11 | 0.70 | 0.78 | met |
-| charge width of a one against a zero (ps), clkgen_windows, own row | at most 5 | 5.4 | -29.4 | 12.9 | missed, pending |
+| window width spread (ps), clkgen_windows, own row | at most 2 | 0.12 | 0.69 | 0.77 | met |
+| charge width of a one against a zero (ps), clkgen_windows, own row | at most 5 | 5.9 | -29.0 | 13.2 | missed, pending |
 | comparator clock lead (ps), clkgen_windows, own row | at least 1000 | 1433 | 1559 | 1384 | met |
-| chopper period (ns) and duty, clkgen_windows, own rows | 40 +/- 0.1, 0.49 to 0.51 | 40, 0.501 | 40, 0.502 | 40, 0.501 | met |
+| chopper period (ns) and duty, clkgen_windows, own rows | 40 +/- 0.1, 0.49 to 0.51 | 40, 0.502 | 40, 0.503 | 40, 0.501 | met |
 
-The DC rows count 768 bits, so one bit is 0.26% FS. The same circuit with trtol = 40 read 2.08% FS at ss_cold and -0.5 FS in the sign-off run of 08:15.
+The DC rows count 768 bits, so one bit is 0.26% FS.
 
 Other figures:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | window gate plus driver (ohm), mod_dc | 95 | 119 | 80 |
-| S1 minus VCM, mean over the record (mV), mod_dc | -0.04 to 0.01 | -0.29 to -0.22 | 0.38 to 0.47 |
-| mean charge width of a window (ps), clkgen_windows | 2571 | 2609 | 2563 |
+| S1 minus VCM, mean over the record (mV), mod_dc | -0.01 to 0.05 | -0.16 to -0.06 | 0.37 to 0.45 |
+| mean charge width of a window (ps), clkgen_windows | 2571 | 2609 | 2562 |
 | int2 op-amp unity gain (MHz), int2_ac | 891 | 589 | 1215 |
 | int1 input noise at VIN, 1 MHz (nV/rtHz) and 10 kHz to 3.125 MHz (uV rms), int1_noise run alone with `signoff sim`, .noise estimate | 43.5, 84.9 | 49.4, 92.7 | 44.4, 86.3 |
 | ota1's own share at its input, 1 MHz (nV/rtHz), int1_noise | 4.2 | 5.4 | 4.0 |
@@ -75,7 +75,7 @@ Other figures:
 
 The noise of int1 is the largest open item. The nulling loop has to settle within 0.3 us of the bias, so its bandwidth is a few MHz, and inside it the noise of its filter resistor and auxiliary stage reaches S1 as ota1's own would. With the auxiliary stage and its capacitor four times their first sizes the band noise at VIN is 85 to 93 uV over the corners, about 62 dB below a -6 dBFS tone, against the 44 uV of the plan's budget (integrator notes). The tone records fall short of the 62 dB and -70 dBc aimed at, at ss_cold by 9 dB with HD2 and HD3 near -64 dBc, and the cause is not found yet. One record of 4096 decisions scatters by about 3 dB with the tone's phase, and at tt the harmonics moved by 5 dB between records that differed only in the simulator's time steps (modulator notes). These are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
 
-One mod_dc run (2.65 us) takes about 10 minutes of one thread at tt with trtol = 20 (10.2 to 10.5 minutes in the CI run above, with all eight cores busy). The CI run above took 25.3 minutes on eight cores with nothing else running.
+One mod_dc run (2.65 us) takes about 10 to 12 minutes of one thread at tt with trtol = 20. The CI run above took 31.0 minutes on eight cores with nothing else running.
 
 ![Modulator at tt on a 1.5625 MHz tone](doc/plots/modulator_tone.png)
 
