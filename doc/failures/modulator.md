@@ -71,8 +71,8 @@ With the nulling loop scaled for noise, `make tone` at tt stopped with a time st
 The nine mod_dc runs at the corners with the scaled nulling loop (scratch `signoff sim signoff/dewkay.toml mod_dc`) met every row except decision_margin, which read -0.114 ns at ss_cold and -0.5 FS. One decision of path 3 at 1.27 us was 10 ps after its window opened at the StrongARM and 114 ps at its reference driver.
 
 - Cause: OUT2 crossed VCM just as comparator 3 began to evaluate (+2.7 mV, then -12 mV after the kick of its own clock edge). The StrongARM's outputs sat balanced near 0.505 V for about 1.2 ns, although OUT2 had moved to -20 to -35 mV, because at 1.08 V and -40 C both its 1u PMOS latch devices and its NMOS latch devices are near threshold at that point, so the latch regenerates slowly from a balanced start.
-- Tried: PMOS latch devices of 2u. The same record then read 0.49 ns, comp_delay at ss_cold 0.664 ns (0.672 before) and comp_offset sigma 4.24 mV over 30 draws (4.48 before). In the CI run of 21:18 on that circuit, two of the nine mod_dc records at the corners (tt at -0.5 FS at 0.241 us, and one more) stopped with a time step too small at node VCM, so the change was taken out again and the row stands in the pending list with its figure.
-- Note that a late decision needs an input within a fraction of a millivolt of zero at the start of evaluation, so whether a record of 768 decisions shows one depends on the path the loop happens to take. The row is a sample of that tail, not a bound on it.
+- Tried: PMOS latch devices of 2u. The same record then read 0.49 ns, comp_delay at ss_cold 0.664 ns (0.672 before) and comp_offset sigma 4.24 mV over 30 draws (4.48 before). In the CI run of 21:18 on that circuit, two of the nine mod_dc records at the corners (tt at -0.5 FS at 0.241 us, ff_hot at 0 FS at 1.542 us) stopped with a time step too small at node VCM, so the change was taken out again and the row stands in the pending list with its figure.
+- Note that a late decision needs an input close to zero at the start of evaluation, so whether a record of 768 decisions shows one depends on the path the loop happens to take. The row is a sample of that tail, not a bound on it.
 
 
 ## Nulling loop judged by single steps of NUL
