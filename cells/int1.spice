@@ -43,11 +43,5 @@ xrp3 F3 W3 VCM VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd
 * VCM DECOUPLING
 xcd VCM VSS cap_cmim w=39e-6 l=39e-6 $ 2.3 pF, 2.05 pF at wcs
 
-* WIRING
-xw1 S1 VSS cparasitic c=20f
-xw2 OUT1 VSS cparasitic c=60f $ route and C1 bottom plate
-xw3 VCM VSS cparasitic c=40f
-xw4 CH VSS cparasitic c=10f $ chopper clock from the clock generator
-xw5 CHB VSS cparasitic c=10f
 
 .ends int1
