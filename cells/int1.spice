@@ -43,5 +43,4 @@ xrp3 F3 W3 VCM VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd
 * VCM DECOUPLING
 xcd VCM VSS cap_cmim w=39e-6 l=39e-6 $ 2.3 pF, 2.05 pF at wcs
 
-
 .ends int1

@@ -94,5 +94,4 @@ xmhp2 RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u
 xshn NUL RST G VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ wide, it carries the auxiliary current while held
 xshp NUL RSTB G VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 
-
 .ends ota1
