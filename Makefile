@@ -8,9 +8,9 @@ OPAMPS := --opamps tt 77.1 544 39.0 892 \
           --opamps ff_hot 65.4 787 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables loop demo tone crossings test pytest signoff clean
+.PHONY: all tables loop layout demo tone crossings test pytest signoff clean
 
-all: tables loop
+all: tables loop layout
 
 tables:
 	$(PYTHON) -m dewkay.sizing
@@ -19,6 +19,11 @@ loop:
 	mkdir -p build
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.loop $(OPAMPS) > build/loop.txt
 	cat build/loop.txt
+
+# the drawn first integrator, with a picture of it for the documents
+layout:
+	mkdir -p build/gds
+	$(PYTHON) -m layout.int1 build/gds/int1.gds
 
 # modulator at typical on a DC input and a short tone, with a plot
 demo:
