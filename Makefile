@@ -1,11 +1,11 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-# Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, from int1_ac and int2_ac
-# with the bias cell's currents (schematic)
-OPAMPS := --opamps tt 77.1 544 39.0 892 \
-          --opamps ss_cold 81.0 326 40.1 589 \
-          --opamps ff_hot 65.4 787 37.7 1215
+# Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, from int1_ac (extracted int1)
+# and int2_ac (schematic) with the bias cell's currents
+OPAMPS := --opamps tt 77.4 561 39.0 892 \
+          --opamps ss_cold 81.5 323 40.1 589 \
+          --opamps ff_hot 65.2 844 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables loop layout demo tone crossings test pytest signoff clean

@@ -1,4 +1,5 @@
 * SUPPLY, BIAS AND VCM
+.include ../cells/bias.spice
 vdd VDD 0 {vdd}
 xbias VDD 0 IB IB2 bias
 vcm VCMS 0 {vdd/2}

@@ -10,6 +10,7 @@ LAYER = {
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "MIM": (36, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Vmim": (129, 0),
+    "PolyRes": (128, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -72,6 +73,8 @@ class Cell:
         low, high = METALS.index(bottom), METALS.index(top)
         for level in range(low, high):
             size, space, enclose = (VIA, VIA_SPACE, 0.06) if level < 4 else (0.42, 0.42, 0.10)
+            if level < 4 and columns > 3 and rows > 3:
+                space = 0.29  # wider spacing inside large via arrays
             pitch = size + space
             width = columns * size + (columns - 1) * space
             height = rows * size + (rows - 1) * space

@@ -11,7 +11,8 @@ from layout.common import LAYER  # noqa: E402
 
 # drawing order and colours, lowest first
 STYLE = [
-    ("NWell", "#c8e6c9"), ("Activ", "#66bb6a"), ("GatPoly", "#e53935"), ("Metal1", "#1e88e5"),
+    ("NWell", "#c8e6c9"), ("Activ", "#66bb6a"), ("GatPoly", "#e53935"), ("PolyRes", "#ad1457"),
+    ("Metal1", "#1e88e5"),
     ("Metal2", "#8e24aa"), ("Metal3", "#fb8c00"), ("Metal4", "#00897b"), ("Metal5", "#6d4c41"),
     ("MIM", "#fdd835"), ("TopMetal1", "#757575"),
 ]
