@@ -3,12 +3,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 # Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, from int1_ac (extracted int1)
 # and int2_ac (schematic) with the bias cell's currents
-OPAMPS := --opamps tt 77.4 561 39.0 892 \
-          --opamps ss_cold 81.5 323 40.1 589 \
-          --opamps ff_hot 65.2 844 37.7 1215
+OPAMPS := --opamps tt 77.4 619 39.0 892 \
+          --opamps ss_cold 81.5 356 40.1 589 \
+          --opamps ff_hot 65.2 926 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables loop layout demo tone crossings test pytest signoff clean
+.PHONY: all tables loop gds layout layout-plot demo tone crossings test pytest signoff clean
 
 all: tables loop layout
 
@@ -20,10 +20,19 @@ loop:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.loop $(OPAMPS) > build/loop.txt
 	cat build/loop.txt
 
-# the drawn first integrator, with a picture of it for the documents
-layout:
+# the drawn first integrator and its extracted netlist with each device's fingers merged
+gds:
 	mkdir -p build/gds
 	$(PYTHON) -m layout.int1 build/gds/int1.gds
+
+layout: gds
+	mkdir -p build/netlist
+	signoff extract signoff/int1.toml int1 -D view=
+	$(PYTHON) -m layout.merge build/extracted/int1.spice build/netlist/int1.spice
+
+# outside CI: the picture of the drawn first integrator kept in doc/plots
+layout-plot: gds
+	$(PYTHON) -m layout.plot build/gds/int1.gds doc/plots/int1_layout.png "int1, drawn (layout/int1.py)"
 
 # modulator at typical on a DC input and a short tone, with a plot
 demo:

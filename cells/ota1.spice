@@ -34,7 +34,7 @@ xm5 OUT X2 VDD VDD sg13_lv_pmos w=260u l=0.13u ng=52 as=39.15p ad=37.7p ps=285.7
 xm6 OUT NB VSS VSS sg13_lv_nmos w=246u l=0.5u ng=41 as=36.54p ad=36.54p ps=264.2u pd=264.2u $ 41 units of NB, 1.1 mA at tt
 
 * COMPENSATION
-xrc X2 CM VSS rppd w=4e-6 l=3e-6 b=0 $ its zero takes back the phase that the drawn wiring at X2, OUT and the cascode sources costs
+xrc X2 CM VSS rppd w=4e-6 l=2.6e-6 b=0 $ its zero takes back the phase that the drawn wiring at X2, OUT and the cascode sources costs
 xcc CM OUT cap_cmim w=25e-6 l=25e-6 $ 0.94 pF
 
 * OFFSET NULLING
