@@ -32,8 +32,9 @@ save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VRE
 + xdut.xcmp2.op xdut.xcmp2.on xdut.xcmp3.op xdut.xcmp3.on
 
 * trtol raised from 7 to 20 cuts the time points by a third. Its check against reltol = 1e-4 is in the modulator notes.
+* The largest step is 50 ps, because with the extracted int1 a 100 ps step stopped at VCM at tt.
 option trtol=20
-tran 20p 2.65u 0.38u 100p
+tran 20p 2.65u 0.38u 50p
 let vdd = v(vddref)[0]
 let dcin = v(dcinref)[0]
 
