@@ -9,3 +9,14 @@ The first extraction of the drawn int1 (capacitance only) gave int1_pm 55.5, 57.
 - Cause: the drawn wiring puts 110 fF on X2, about 70 fF on each cascode source (D1, D2) and on X1, and 198 fF on OUT1, against 10 to 80 fF of estimated wire load. Schematic runs with those loads added one node at a time (scratch runs at tt) gave -1.4 deg for X2, -1.2 deg for OUT and -1.8 deg for D1, D2 and X1 together, and -4.4 deg with all of them.
 - Fix: Rc went from 2 um to 3 um long, which moves the Miller zero down to take back the phase. Extracted int1_ac then read 59.4, 62.1 and 56.0 deg with 561, 323 and 844 MHz at tt, ss_cold and ff_hot. Rc 2.5, 2.75 and 4 um gave 55.6, 56.0 and 46.7 deg at ff_hot.
 - Open point: gm1 x Rc is now near 0.9 at tt and above 1 at ff_hot, where the gain floor above the zero (integrator notes) is close. At 4 um the crossing at ff_hot jumped to 1.2 GHz. The bias core at the pairs' inversion level will lower gm1 at ff_hot, and the first stage will be redrawn with it, with OUT1 and X2 kept short.
+
+## Nulling offset moved by the drawn clock wiring
+
+On the extracted int1, int1_offset at tt read +0.433% FS in the worst of 30 draws (one draw outside the 0.4% FS row, mean +0.12, sigma 0.19), against -0.33 to +0.26 on the schematic. Without mismatch the extracted int1 reads +0.17% FS and the schematic -0.02.
+
+- Cause: CH and CHB couple unequally into the nodes of the output chopper. In the first drawing CHB reached QA with 4.1 fF and CH with 1.5 fF, and CH reached NUL with 3.0 fF and CHB with 1.0 fF. A kick that is not cancelled by the opposite clock moves NUL in step with the chopper, and the input chopper turns that ripple at S1 into an offset that the loop holds. Scratch runs without mismatch that dropped the extracted capacitors between the clocks and the output chopper nodes (13 fF) gave -0.02% FS, the schematic figure. Dropping those to the input chopper nodes gave +0.06.
+- Attempt 1, the first drawing: +0.433% FS worst of 30, one draw outside.
+- Attempt 2, the output chopper rows with G and NUL as the outer straps, so that the clock runs beside the rows lie along G and NUL and not along QA: QA's coupling became 0.6 fF to each clock, but the nominal offset went to -0.08 and the 30 draws to -0.52 to +0.19 (four outside, sigma 0.20).
+- Attempt 3, as attempt 2 with the clock runs of the chopper rows held 1 um off the active: nominal -0.12, 30 draws -0.62 to +0.43 (three outside, sigma 0.26).
+- Scratch runs that dropped single groups of clock capacitors from the attempt 3 netlist all stayed near -0.12, so what is left is spread over many small couplings and moves by 0.1 to 0.3% FS with small changes of the wiring.
+- Open: the first drawing is kept, as the best of the three, and the row stands in the pending list with its figure. The row itself is marginal with any drawing, because 30 draws with a sigma of 0.17 to 0.19% FS reach about 0.4% FS. The nulling loop in two gears will be drawn again, and its chopper rows then need the two clocks routed as a pair that every chopper node sees alike.
