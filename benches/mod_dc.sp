@@ -31,9 +31,10 @@ save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VRE
 + xdut.xcmp0.op xdut.xcmp0.on xdut.xcmp1.op xdut.xcmp1.on
 + xdut.xcmp2.op xdut.xcmp2.on xdut.xcmp3.op xdut.xcmp3.on
 
-* trtol raised from 7 to 20 cuts the time points by a third. Its check against reltol = 1e-4 is in the modulator notes.
-* The largest step is 50 ps, because with the extracted int1 a 100 ps step stopped at VCM at tt.
-option trtol=20
+* trtol raised from 7 cuts the time points. Its check against reltol = 1e-4 is in the modulator notes.
+* With the extracted int1, trtol = 20 stopped at VCM at tt with a 100 ps and with a 50 ps largest step,
+* so the record runs at trtol = 10 with a 50 ps largest step.
+option trtol=10
 tran 20p 2.65u 0.38u 50p
 let vdd = v(vddref)[0]
 let dcin = v(dcinref)[0]

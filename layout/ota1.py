@@ -55,6 +55,11 @@ TRUNK = 0.38
 TRUNK_PITCH = 0.62
 SUPPLY_TRUNK = 4.00
 
+# Strap order of the output chopper rows, bottom to top. The clock runs lie along the outer
+# straps, so those are G and NUL: a clock edge coupled into QA or QB is carried onto NUL by the
+# chopper and leaves an offset, while one coupled into NUL alone averages out.
+CHOPPER_STRAPS = ["G", "QA", "QB", "NUL"]
+
 
 def value(text):
     text = text.lower()
@@ -151,6 +156,8 @@ def strap_offsets(row):
         for net in strip[0::2]:
             if net not in nets:
                 nets.append(net)
+    if sorted(nets) == sorted(CHOPPER_STRAPS):
+        nets = list(CHOPPER_STRAPS)
     finger = row["finger"]
     wide = [net for net in nets if net in WIDE]
     narrow = len(nets) - len(wide)
@@ -519,8 +526,13 @@ def draw_ota1(library, labels=False):
     # signal trunks and their pads
     for net in ("INP", "INN", "OUT"):
         wiring.landings[net, "L"].append(top - 1.0)
+    # CH and CHB trunks span the same height, so that every run crossing under them couples
+    # to both clock phases alike and the choppers see no net kick
+    clock_ys = {side: wiring.landings.get(("CH", side), []) + wiring.landings.get(("CHB", side), []) for side in "LR"}
     for (net, side), ys in wiring.landings.items():
         if net not in SUPPLIES:
+            if net in ("CH", "CHB"):
+                ys = clock_ys[side]
             trunk, half = wiring.trunk_x[net, side], wiring.width(net) / 2
             cell.rect("Metal3", trunk - half, min(ys) - 0.4, trunk + half, max(ys) + 0.4)
     for net in ("INP", "INN", "OUT"):

@@ -16,7 +16,7 @@ Dewkay is a second-order continuous-time K-delta-1-sigma modulator for motor-cur
                                  BIAS (constant-gm) ──> IB1, IB2
 ```
 
-Every block is a hand-written ngspice subcircuit in cells/, sized from the gm/ID and delay tables in doc/sizing/ (made by `make tables`). The top level is cells/dewkay.spice. The loop coefficients come from dewkay/loop.py. The sinc3 decimator, the behavioural model and the drawn first integrator are not built yet (signoff/pending).
+Every block is a hand-written ngspice subcircuit in cells/, sized from the gm/ID and delay tables in doc/sizing/ (made by `make tables`). The top level is cells/dewkay.spice. The loop coefficients come from dewkay/loop.py. The first integrator is drawn by layout/int1.py (doc/layout.md), and every testbench that holds it simulates its extracted netlist. The sinc3 decimator and the behavioural model are not built yet (signoff/pending).
 
 ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair senses S1 against VCM through a low-pass filter, is chopped at its input and output by a 25 MHz clock (CH, CHB) that clkgen divides from DCLK, and integrates onto a capacitor that steers a nulling pair on ota1's first-stage drains. The 400 MHz signal path has no switch. Each comparator takes VCM through about 190 ohm with 175 fF, which matches the source impedance of OUT2, so the kickback of its clock edge reaches both inputs alike.
 
@@ -85,7 +85,7 @@ The model rows (SNDR, agreement), the decimator rows and three of the four plant
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with the packages in requirements.txt, and the sign-off command `signoff`. ngspice, the kit and `signoff` are part of the machine and are not installed by .ci/run, which stops when one of them is missing. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), Python 3.11 with the packages in requirements.txt (gdstk draws the layout, and the klayout module draws the kit's PCells), and the sign-off command `signoff`. ngspice, the kit, the layout tools and `signoff` are part of the machine and are not installed by .ci/run, which stops when one of them is missing. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
 
 ## Commands
 
@@ -96,7 +96,7 @@ python3 -m pip install -r requirements.txt && make demo    # the modulator at tt
 bash .ci/run                                               # the tests exactly as CI runs them
 ```
 
-`make demo` simulates the top level at tt with a DC input of +0.25 FS and a 1.5625 MHz tone at half of full scale, prints the DC figures and writes build/demo/tone.png with the bitstream and both integrator outputs. `make test` (called by .ci/run) builds the tables and the loop report, runs pytest and then `signoff run` on every configuration in signoff/. `make loop` prints the loop design with each corner's op-amp figures and its check at RC of 0.82, 1.00 and 1.20 of nominal.
+`make demo` simulates the top level at tt with a DC input of +0.25 FS and a 1.5625 MHz tone at half of full scale, prints the DC figures and writes build/demo/tone.png with the bitstream and both integrator outputs. `make test` (called by .ci/run) builds the tables and the loop report, runs pytest and then `signoff run` on every configuration in signoff/. `make gds` draws the first integrator into build/gds/int1.gds, and `make layout` also extracts it and writes build/netlist/int1.spice, Magic's extraction with the fingers of each device merged into one instance (doc/layout.md). `make layout-plot` redraws doc/plots/int1_layout.png. `make loop` prints the loop design with each corner's op-amp figures and its check at RC of 0.82, 1.00 and 1.20 of nominal.
 
 Two longer runs are kept outside CI. Their results are in the tables above and in doc/crossings.md:
 

@@ -19,4 +19,5 @@ On the extracted int1, int1_offset at tt read +0.433% FS in the worst of 30 draw
 - Attempt 2, the output chopper rows with G and NUL as the outer straps, so that the clock runs beside the rows lie along G and NUL and not along QA: QA's coupling became 0.6 fF to each clock, but the nominal offset went to -0.08 and the 30 draws to -0.52 to +0.19 (four outside, sigma 0.20).
 - Attempt 3, as attempt 2 with the clock runs of the chopper rows held 1 um off the active: nominal -0.12, 30 draws -0.62 to +0.43 (three outside, sigma 0.26).
 - Scratch runs that dropped single groups of clock capacitors from the attempt 3 netlist all stayed near -0.12, so what is left is spread over many small couplings and moves by 0.1 to 0.3% FS with small changes of the wiring.
-- Open: the first drawing is kept, as the best of the three, and the row stands in the pending list with its figure. The row itself is marginal with any drawing, because 30 draws with a sigma of 0.17 to 0.19% FS reach about 0.4% FS. The nulling loop in two gears will be drawn again, and its chopper rows then need the two clocks routed as a pair that every chopper node sees alike.
+- Attempt 2 is drawn. It misses the row by more draws than the first drawing, but its error without mismatch is nearer the schematic at both tt and ss_cold (int1_offset without mismatch at ss_cold: 1.02% FS against 1.41 for the first drawing and 0.92 on the schematic). With the first drawing, S1 sat 0.6 to 0.7 mV below VCM in mod_dc at ss_cold, and dc_every_corner read 2.08% FS at -0.5 FS in the CI run of 08:27 on a clean clone.
+- Open: the row stands in the pending list with its figure. The row itself is marginal with any drawing, because 30 draws with a sigma of 0.17 to 0.2% FS reach about 0.4% FS. The nulling loop in two gears will be drawn again, and its chopper rows then need the two clocks routed as a pair that every chopper node sees alike.
