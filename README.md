@@ -34,29 +34,32 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 
 ## Results
 
-The figures below come from the schematic netlists (with junction areas and estimated wire loads), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Unless a row names another run, they are from the CI run of 2026-12-23 21:47 to 22:18 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/dewkay.toml`). Nothing here is from an extracted layout or from the model, which are not built yet.
+The figures below come from the CI run of 2026-12-24 10:00 to 10:34 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/dewkay.toml and signoff/int1.toml), at the three corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). int1 is its extracted layout (capacitance only, doc/layout.md) in every testbench that holds it. Every other block is its schematic netlist with junction areas and estimated wire loads. Nothing here is from the model, which is not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.00, 0.26, 0.26 | 1.30, 0.78, 0.00 | 0.78, 0.52, 0.26 | met |
-| DC error at typical (% FS), mod_dc | at most 1 | 0.26 worst | | | met |
-| power (mW), mod_dc | at most 6 | 4.05 to 4.12 | 2.03 to 2.09 | 7.81 to 7.90 | met (row at tt) |
-| int1 op-amp DC gain (dB), int1_ac | at least 40 | 77.1 | 81.0 | 65.4 | met |
-| int1 op-amp unity gain (MHz), int1_ac | at least 300 | 546 | 326 | 791 | met |
-| int1 phase margin (deg), int1_ac | at least 55 | 59.7 | 62.1 | 57.9 | met |
-| int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | 59.7 | 59.7 | 60.0 | met |
-| bias settling, later of supply ramp and release from zero (ns), bias_startup | at most 300 | 17.2 | 18.5 | 16.4 | met |
+| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.52, 0.00, 0.26 | 1.82, 0.78, 0.52 | 1.04, 0.78, 0.26 | met |
+| DC error at typical (% FS), mod_dc | at most 1 | 0.52 worst | | | met |
+| power (mW), mod_dc | at most 6 | 4.03 to 4.11 | | | met (row at tt) |
+| int1 op-amp DC gain (dB), int1_ac, extracted | at least 40 | 77.4 | 81.5 | 65.2 | met |
+| int1 op-amp unity gain (MHz), int1_ac, extracted | at least 300 | 619 | 356 | 926 | met |
+| int1 phase margin (deg), int1_ac, extracted | at least 55 | 59.4 | 62.3 | 56.5 | met |
+| int2 phase margin (deg), lower of A and return ratio, int2_ac | at least 55 | | 59.7 worst | | met |
+| bias settling, later of supply ramp and release from zero (ns), bias_startup | at most 300 | | 18.5 worst | | met |
 | comparator decision at 5 mV (ns), comp_delay, through the clock driver stages | at most 0.8 | | 0.672 | | met (row at ss_cold) |
 | comparator offset sigma, 30 samples (mV), comp_offset | at most 8 | 4.48 | | | met |
-| int1 DC error with the nulling loop, every one of 30 draws (% FS), int1_offset, own row | -0.4 to 0.4 | -0.33 to 0.25 | | | met |
-| the same, every one of 5 draws at ff_hot, own row | -0.4 to 0.4 | | | -0.98 to -0.12 | missed, pending |
-| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.92 | -0.11 | 1.09 | missed at ss_cold, pending |
-| int2 return-ratio phase margin (deg), int2_ac, own row | at least 55 | 59.7 | 59.7 | 60.0 | met |
-| int2 op-amp least VDS - VDsat (mV), int2_ac, own row | at least 20 | 101 | 39 | 138 | met |
-| window width spread (ps), clkgen_windows, own row | at most 2 | 0.12 | 0.69 | 0.77 | met |
-| charge width of a one against a zero (ps), clkgen_windows, own row | at most 5 | 5.9 | -29.0 | 13.2 | missed, pending |
-| comparator clock lead (ps), clkgen_windows, own row | at least 1000 | 1433 | 1559 | 1384 | met |
-| chopper period (ns) and duty, clkgen_windows, own rows | 40 +/- 0.1, 0.49 to 0.51 | 40, 0.502 | 40, 0.503 | 40, 0.501 | met |
+| int1 DC error with the nulling loop, every one of 30 draws (% FS), int1_offset, extracted, own row | -0.4 to 0.4 | -0.52 to 0.19 | | | missed, pending |
+| the same, every one of 5 draws at ff_hot, own row | -0.4 to 0.4 | | | -1.09 to -0.05 | missed, pending |
+| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.97 | 0.18 | 1.03 | met |
+| int2 return-ratio phase margin (deg), int2_ac, own row | at least 55 | | 59.7 worst | | met |
+| int2 op-amp least VDS - VDsat (mV), int2_ac, own row | at least 20 | | 39 worst | | met |
+| window width spread (ps), clkgen_windows, own row | at most 2 | | 0.72 worst | | met |
+| charge width of a one against a zero (ps), clkgen_windows, own row | at most 5 | 9.9 | 22.6 | 15.5 | missed, pending |
+| comparator clock lead (ps), clkgen_windows, own row | at least 1000 | | 1383 worst | | met |
+| chopper period (ns) and duty, clkgen_windows, own rows | 40 +/- 0.1, 0.49 to 0.51 | | 40, 0.501 to 0.503 | | met |
+| int1 DRC, LVS, int1_ugb extracted, signoff/int1.toml | zero errors, match | | | | met (SIGNOFF PASS in a local run of the same commit) |
+
+The drawn int1 is 45067 um2 (int1.area_um2) with 1981 fF of wiring (int1.wiring_fF). The layout, its extracted figures against the schematic, and why the nulling error moved are in doc/layout.md and doc/failures/layout.md.
 
 The DC rows count 768 bits, so one bit is 0.26% FS.
 
@@ -75,7 +78,7 @@ Other figures:
 
 The noise of int1 is the largest open item. The nulling loop has to settle within 0.3 us of the bias, so its bandwidth is a few MHz, and inside it the noise of its filter resistor and auxiliary stage reaches S1 as ota1's own would. With the auxiliary stage and its capacitor four times their first sizes the band noise at VIN is 85 to 93 uV over the corners, about 62 dB below a -6 dBFS tone, against the 44 uV of the plan's budget (integrator notes). The tone records fall short of the 62 dB and -70 dBc aimed at, at ss_cold by 9 dB with HD2 and HD3 near -64 dBc, and the cause is not found yet. One record of 4096 decisions scatters by about 3 dB with the tone's phase, and at tt the harmonics moved by 5 dB between records that differed only in the simulator's time steps (modulator notes). These are in signoff/pending or in the notes under doc/failures/. The crossings of the supply, temperature and passive corners, the 100 ohm VCM source, the overload recovery and the DC rows under mismatch are in doc/crossings.md.
 
-One mod_dc run (2.65 us) takes about 10 to 12 minutes of one thread at tt with trtol = 20. The CI run above took 31.0 minutes on eight cores with nothing else running.
+mod_dc runs at trtol = 10 with a 50 ps largest step, because with the extracted int1 trtol = 20 stopped at VCM (modulator notes). The CI run above took 34.3 minutes on eight cores with nothing else running. It ended with the dewkay configuration failing on one item only, a pending row for the decision margin under which nothing failed any more, and that row was then removed without a further CI run.
 
 ![Modulator at tt on a 1.5625 MHz tone](doc/plots/modulator_tone.png)
 

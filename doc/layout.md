@@ -9,7 +9,7 @@ The picture comes from `make layout-plot`.
 ## Floorplan
 
 - ota1 sits at the bottom as one placed group (layout/ota1.py). It reads every size from cells/ota1.spice when it runs, so a resized first stage, nulling path or bias is redrawn without edits, and it stops when a device of the netlist has no place in its row plan. NMOS rows are on the left and PMOS rows on the right, with a wiring channel between them. The two 8 pF capacitors of the nulling path lie over the transistor rows, with their bottom plates on VCM (filter) and VSS (C_NUL).
-- The input pair is common centroid, and the mirror, the auxiliary pair and its loads and the nulling pair are interdigitated, each row with a shorted dummy at both ends. The chopper switches are drawn in symmetric rings of four.
+- The input pair is common centroid, and the mirror, the auxiliary pair and its loads and the nulling pair are interdigitated, each row with a shorted dummy at both ends. The chopper switches are drawn in symmetric rings of four. The output chopper rows have G and NUL as their outer straps, beside the clock runs, to keep the clocks' kick off QA and QB (layout notes).
 - The feedback network sits at the top (layout/feedback.py). Rin and the eight Rfb1 units form one array, DUM 3a 0b 2a 1b RIN 1a 2b 0a 3b DUM, so that the two units of every path sit symmetrically about Rin in the middle. With this order each F end lands under its own gate path and the four F wires are alike (12.7 to 13.0 fF).
 - Each path's driver gate and VCM return gate sit together above its Rfb1 end, and the four paths are drawn alike. C1 is beside the S1 end of the array with its top plate on S1. The VCM decoupling is below it.
 - A channel between the two groups carries VSS, VCM, S1, OUT1 and VDD on Metal3. VSS and VDD run the full width so that the top level can reach them from either side.
@@ -32,7 +32,7 @@ The merge is needed for run time. With one device per finger int1 has 458 transi
 
 ## Results
 
-The rows are met on the extracted netlist at every corner. Schematic figures are from cells/ota1.spice as drawn (Rc 2.6 um) without estimated wire loads, `signoff sim signoff/dewkay.toml int1_ac --schematic`. Extracted figures are from `signoff sim signoff/dewkay.toml int1_ac` on the merged view, and the one-device-a-finger figures from `signoff sim signoff/int1.toml int1_ac -D view=`, all run on 2026-12-24.
+The op-amp rows and the DC rows are met on the extracted netlist at every corner. int1_offset is not (pending, doc/failures/layout.md). Schematic figures are from cells/ota1.spice as drawn (Rc 2.6 um) without estimated wire loads, `signoff sim signoff/dewkay.toml int1_ac --schematic`, run on 2026-12-24. Extracted figures are from the CI run of 2026-12-24 10:00 on a clean clone (merged view). The one-device-a-finger figures are from `signoff sim signoff/int1.toml int1_ac -D view=` on the first drawing of the output chopper rows, run on 2026-12-24. The DC errors on the schematic are those of the CI run of 2026-12-23 21:47 (schematic int1 with estimated wire loads and Rc 2 um). The noise figures are from `signoff sim signoff/dewkay.toml int1_noise` on the first drawing (extracted) and from the README of that landing (schematic).
 
 | row (limit) | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -44,7 +44,13 @@ The rows are met on the extracted netlist at every corner. Schematic figures are
 | int1_pm (at least 55 deg) | schematic | 63.6 | 66.0 | 60.8 |
 | | extracted | 59.4 | 62.3 | 56.5 |
 | | extracted, a device a finger | 58.2 | 60.5 | 55.8 |
+| dc_every_corner at -0.5, 0, +0.5 FS (at most 2% FS) | schematic | 0.00, 0.26, 0.26 | 1.30, 0.78, 0.00 | 0.78, 0.52, 0.26 |
+| | extracted | 0.52, 0.00, 0.26 | 1.82, 0.78, 0.52 | 1.04, 0.78, 0.26 |
+| S1 minus VCM in mod_dc (mV) | schematic | -0.01 to 0.05 | -0.16 to -0.06 | 0.37 to 0.45 |
+| | extracted | 0.02 to 0.10 | -0.35 to -0.25 | 0.55 to 0.67 |
+| int1_offset, worst of 30 draws at tt (-0.4 to 0.4% FS) | schematic | -0.33 | | |
+| | extracted | -0.52 | | |
 | int1_noise, 10 kHz to 3.125 MHz at VIN (uV, .noise estimate) | schematic | 84.9 | 92.7 | 86.3 |
 | | extracted | 84.8 | 92.4 | 86.0 |
 
-The schematic noise figures are those of the README (schematic with estimated wire loads). The drawn wiring adds 1981 fF in all (int1.wiring_fF), 110 fF of it on X2 and 198 fF on OUT1, and it cost about 4 deg of phase margin before Rc was lengthened (layout notes in doc/failures/layout.md).
+The drawn wiring adds 1981 fF in all (int1.wiring_fF), 110 fF of it on X2 and 198 fF on OUT1, and it cost about 4 deg of phase margin before Rc was lengthened (doc/failures/layout.md).

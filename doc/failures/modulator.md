@@ -103,3 +103,11 @@ The first landing read 2.34% FS at ss_cold and -0.5 FS, with Rfb1 made 3.2% long
 
 - Cause: the charge per window moves with the corner (mean charge width 2571, 2609 and 2563 ps at tt, ss_cold and ff_hot in clkgen_windows), and a zero carries about 30 ps more than a one at ss_cold (clocking notes). ota1's offset added to it before the nulling loop.
 - Fix: Rfb1 is two 10.37 kohm units, sized for a charge width of 2593 ps, which balances the worst error over the three corners and both signs of input in a calculation from the measured one and zero widths (0.86% FS worst predicted). The CI run of 2026-12-23 08:41 read 1.82, 0.78 and 0.26% FS at -0.5, 0 and +0.5 FS at ss_cold, which meets the 2% row but not the 1% aimed at. The rest of the ss_cold error is the one-zero difference and S1 sitting 0.2 to 0.3 mV below VCM, and it stays open with the window charge balance.
+
+## Steps at VCM with the extracted int1
+
+With the extracted int1, mod_dc at tt stopped with a time step too small at node VCM at 0.581 us (+0.5 FS, 100 ps largest step), and in the clean-clone CI run of 08:27 at 0.599 us (-0.5 FS, 50 ps largest step). The other eight records of that run went through.
+
+- Scratch runs of the record at +0.5 FS with the machine loaded: a 50 ps largest step ran through in 15.6 minutes, trtol = 10 in 18.2, trtol = 7 in 19.9 and a 20 ps largest step in 21.4. The record at -0.5 FS ran through with trtol = 10 and a 50 ps largest step in 25.8 minutes beside ten other runs. Nine records with a 20 ps largest step beside three other runs did not finish within the bench's 30 minutes.
+- What was changed: mod_dc runs at trtol = 10 with a 50 ps largest step, and its bench time-out is 45 minutes, because CI runs nine records side by side. The cause of the stops is still open (pending vcm_timestep).
+
