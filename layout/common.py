@@ -31,6 +31,17 @@ STRIPE = 0.26            # Metal1 on a diffusion
 PAD = 0.40               # metal pad around a single via
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def number(text):
+    """A SPICE value in SI units."""
+    text = text.lower()
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 

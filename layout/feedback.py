@@ -1,10 +1,9 @@
 import sys
 from pathlib import Path
 
-from layout.common import Cell, kit_device, mos_row, new_library, snap, tap
+from layout.common import Cell, kit_device, mos_row, new_library, number, snap, tap
 
 NETLIST = Path(__file__).resolve().parent.parent / "cells" / "int1.spice"
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 TRACK = 0.9              # pitch of the Metal2 tracks above and below the array
 COLUMN_GAP = 1.4         # between two gate paths
@@ -15,13 +14,6 @@ ARRAY = ["dummy", "xrf3a", "xrf0b", "xrf2a", "xrf1b", "xrin", "xrf1a", "xrf2b", 
 
 
 # NETLIST
-def number(text):
-    text = text.lower()
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text)
-
-
 def read_netlist(path=None):
     """Instances of the subcircuit: name -> (nets, model, parameters in SI units)."""
     elements = {}

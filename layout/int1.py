@@ -11,9 +11,9 @@ SUPPLY = 2.0        # width of the supply tracks
 TRACKS = [("VSS", SUPPLY, "VSS"), ("VCM", 0.6, "INP"), ("S1", 0.6, "INN"), ("OUT1", 1.0, "OUT"), ("VDD", SUPPLY, "VDD")]
 
 
-def shifted(port, dx, dy):
+def raised(port, dy):
     layer, x0, y0, x1, y1 = port
-    return layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy
+    return layer, x0, y0 + dy, x1, y1 + dy
 
 
 def draw_int1(library, labels=True):
@@ -27,8 +27,7 @@ def draw_int1(library, labels=True):
     fy = ota_top + CHANNEL - fb_bottom
     cell.place(ota, 0, 0)
     cell.place(feedback, 0, fy)
-    ota_ports = {net: shifted(port, 0, 0) for net, port in ota_ports.items()}
-    feedback_ports = {net: shifted(port, 0, fy) for net, port in feedback_ports.items()}
+    feedback_ports = {net: raised(port, fy) for net, port in feedback_ports.items()}
 
     # channel tracks, Metal3 across, Metal4 drops from both sides
     y = ota_top + 1.5

@@ -1,19 +1,12 @@
 import sys
 from collections import OrderedDict
 
+from layout.common import number
+
 # Magic writes one device a drawn finger. The fingers of one device in parallel are merged back into
 # one instance with its finger count, which the kit's model takes as ng, so the modulator record runs
 # with as many device models as the schematic. Junction areas and perimeters add up, and every
 # wiring capacitor is kept.
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def number(text):
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text)
-
 
 def merge(lines):
     devices = OrderedDict()

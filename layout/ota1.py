@@ -3,7 +3,7 @@ import os
 import sys
 
 from layout.common import (CONT, CONT_ACT, CONT_GATE, DIFF, METALS, VIAS, Cell, contacts_along, kit_device, mos_row,
-                           new_library, snap, tap)
+                           new_library, number, snap, tap)
 
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "ota1.spice")
 PORTS = ["VDD", "VSS", "IB", "INP", "INN", "OUT", "CH", "CHB"]
@@ -62,11 +62,8 @@ CHOPPER_STRAPS = ["G", "QA", "QB", "NUL"]
 
 
 def value(text):
-    text = text.lower()
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text) * 1e6
+    """A size in um."""
+    return number(text) * 1e6
 
 
 def read_netlist(path):
