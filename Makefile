@@ -8,7 +8,7 @@ OPAMPS := --opamps tt 77.4 619 39.0 892 \
           --opamps ff_hot 65.2 926 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables loop gds layout layout-plot demo tone crossings test pytest signoff clean
+.PHONY: all tables loop gds layout layout-plot demo tone crossings model-dc-sweep test pytest signoff clean
 
 all: tables loop layout
 
@@ -48,8 +48,13 @@ crossings:
 	mkdir -p build
 	signoff run crossings/dewkay_crossings.toml | tee build/crossings.txt
 
+# outside CI: the model's DC transfer at typical over a fine sweep, for the datasheet
+model-dc-sweep:
+	mkdir -p build
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.model sweep | tee build/model_dc_sweep.txt
+
 pytest:
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 signoff:
 	cat signoff/pending

@@ -74,6 +74,16 @@ xwe1 e1 0 cparasitic c=8f
 xwe2 e2 0 cparasitic c=8f
 xwe3 e3 0 cparasitic c=8f
 
+* CAPTURE FLIP-FLOPS ON THE COMPARATOR CLOCKS
+xcap0 vddc 0 c1 bit0 word0 wordb0 dff
+xcap1 vddc 0 c2 bit1 word1 wordb1 dff
+xcap2 vddc 0 c3 bit2 word2 wordb2 dff
+xcap3 vddc 0 c0 bit3 word3 wordb3 dff
+xwq0 word0 0 cparasitic c=10f
+xwq1 word1 0 cparasitic c=10f
+xwq2 word2 0 cparasitic c=10f
+xwq3 word3 0 cparasitic c=10f
+
 .control
 save time v(vsrc) v(clk) v(dclk) v(ch) v(chb) v(vcm) i(vsup)
 + v(w0) v(w1) v(w2) v(w3) v(wb0) v(wb1) v(wb2) v(wb3) v(c0) v(c1) v(c2) v(c3)

@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VREFN
 + xdut.ib1 xdut.s1 VCM xdut.out1 xdut.out2 xdut.ch
-+ xdut.w0 xdut.w1 xdut.w2 xdut.w3 BIT0 BIT1 BIT2 BIT3
++ xdut.w0 xdut.w1 xdut.w2 xdut.w3 BIT0 BIT1 BIT2 BIT3 WORD0 WORD1 WORD2 WORD3 DCLK
 + xdut.d0 xdut.d1 xdut.d2 xdut.d3
 + xdut.xint1.f0 xdut.xint1.f1 xdut.xint1.f2 xdut.xint1.f3
 + xdut.xcmp0.op xdut.xcmp0.on xdut.xcmp1.op xdut.xcmp1.on
@@ -88,6 +88,11 @@ let sap2 = v(xdut.xcmp2.op)
 let san2 = v(xdut.xcmp2.on)
 let sap3 = v(xdut.xcmp3.op)
 let san3 = v(xdut.xcmp3.on)
-wrdata mod_dc.txt s1 vcm out1 out2 ch w0 w1 w2 w3 bit0 bit1 bit2 bit3 d0 d1 d2 d3 far0 far1 far2 far3 sap0 san0 sap1 san1 sap2 san2 sap3 san3
+let word0 = v(WORD0)
+let word1 = v(WORD1)
+let word2 = v(WORD2)
+let word3 = v(WORD3)
+let dclk = v(DCLK)
+wrdata mod_dc.txt s1 vcm out1 out2 ch w0 w1 w2 w3 bit0 bit1 bit2 bit3 d0 d1 d2 d3 far0 far1 far2 far3 sap0 san0 sap1 san1 sap2 san2 sap3 san3 word0 word1 word2 word3 dclk
 .endc
 .end

@@ -11,11 +11,15 @@ rcmsource vcmsrc VCM {rvcm}
 vclock clksrc 0 pulse(0 {vdd} 60n 50p 50p 1.2n 2.5n)
 rclock clksrc CLK 50
 
-xdut VDD 0 VREFP VREFN VCM VIN CLK BIT0 BIT1 BIT2 BIT3 DCLK dewkay
+xdut VDD 0 VREFP VREFN VCM VIN CLK BIT0 BIT1 BIT2 BIT3 WORD0 WORD1 WORD2 WORD3 DCLK dewkay
 
 * OUTPUT LOADS
 xwb0 BIT0 0 cparasitic c=5f
 xwb1 BIT1 0 cparasitic c=5f
 xwb2 BIT2 0 cparasitic c=5f
 xwb3 BIT3 0 cparasitic c=5f
+xwq0 WORD0 0 cparasitic c=10f
+xwq1 WORD1 0 cparasitic c=10f
+xwq2 WORD2 0 cparasitic c=10f
+xwq3 WORD3 0 cparasitic c=10f
 xwdclk DCLK 0 cparasitic c=10f

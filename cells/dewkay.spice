@@ -1,4 +1,4 @@
-.subckt dewkay VDD VSS VREFP VREFN VCM VIN CLK BIT0 BIT1 BIT2 BIT3 DCLK
+.subckt dewkay VDD VSS VREFP VREFN VCM VIN CLK BIT0 BIT1 BIT2 BIT3 WORD0 WORD1 WORD2 WORD3 DCLK
 
 * BIAS AND CLOCKS
 xbias VDD VSS IB1 IB2 bias
@@ -26,6 +26,14 @@ xcvn2 VN2 VSS cap_cmim w=10.8e-6 l=10.8e-6
 xcmp3 VDD VSS C3 OUT2 VN3 BIT3 QB3 comparator
 xrvn3 VCM VN3 VSS rppd w=2e-6 l=1.2e-6 b=0
 xcvn3 VN3 VSS cap_cmim w=10.8e-6 l=10.8e-6
+
+* CAPTURE FLIP-FLOPS
+* Flip-flop k takes BIT_k on N_k, the middle of window k, which is the next comparator's clock
+* C_(k+1). The word then holds one frame and changes half a slot either side of the DCLK edge.
+xcap0 VDD VSS C1 BIT0 WORD0 WORDB0 dff
+xcap1 VDD VSS C2 BIT1 WORD1 WORDB1 dff
+xcap2 VDD VSS C3 BIT2 WORD2 WORDB2 dff
+xcap3 VDD VSS C0 BIT3 WORD3 WORDB3 dff
 
 * REFERENCE DRIVERS
 xdrive0 VREFP VREFN VSS BIT0 D0 refdrv

@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import pathlib
 import re
+import time
 
 import numpy as np
 
@@ -75,10 +76,15 @@ def main():
     args = parser.parse_args()
     work = pathlib.Path(args.work)
     jobs = {"mod_dc": (work / "dc", {"dcin": args.dcin}), "mod_tone": (work / "tone", {"amplitude": 0.5, "ftone": 1.5625e6, "tstop": 1.68e-6})}
+    start = time.monotonic()
+    print(f"running {', '.join(jobs)} at {args.corner}, about 14 minutes", flush=True)
+    logs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(kit.run, folder, deck(name, args.corner, params))
+        futures = {pool.submit(kit.run, folder, deck(name, args.corner, params)): name
                    for name, (folder, params) in jobs.items()}
-        logs = {name: future.result() for name, future in futures.items()}
+        for future in concurrent.futures.as_completed(futures):
+            logs[futures[future]] = future.result()
+            print(f"{futures[future]} done after {(time.monotonic() - start) / 60:.1f} min", flush=True)
 
     for line in logs["mod_dc"].splitlines():
         if line.startswith("power_mw"):

@@ -1,4 +1,4 @@
-"""Bitstream mean, decision margin and window gate resistance of one mod_dc run."""
+"""Bitstream mean, decision margin, window gate resistance and captured word of one mod_dc run."""
 
 import math
 import os
@@ -155,12 +155,43 @@ def gate_resistance(far, sink, node, resistor):
     return float(np.max(resistor * (far[usable] - sink[usable]) / current[usable]))
 
 
+def captured_word(time, words, dclk, middles, bits, vdd):
+    """Frames whose captured word differs from their counted bits, and the word's margins at DCLK.
+
+    The word sampled on a rising DCLK edge must equal the four bits read in the middles of the
+    windows of the frame before it. The margins are the least times from the last change of any
+    word line to an edge and from an edge to the next change.
+    """
+    edges = crossings(time, dclk, vdd / 2, rising=True)
+    changes = np.sort(np.concatenate([crossings(time, word, vdd / 2, rising=r) for word in words for r in (True, False)]))
+    frame = PATHS * SLOT
+    errors, compared, setup, hold = 0, 0, [], []
+    for edge in edges:
+        inside = [np.nonzero((m >= edge - frame) & (m < edge))[0] for m in middles]
+        if any(len(index) != 1 for index in inside):
+            continue
+        word = [read_bits(time, line, np.array([edge]), vdd)[0] for line in words]
+        expected = [bits[k][index[0]] for k, index in enumerate(inside)]
+        errors += int(word != expected)
+        compared += 1
+        before, after = changes[changes < edge], changes[changes > edge]
+        if len(before):
+            setup.append(edge - before[-1])
+        if len(after):
+            hold.append(after[0] - edge)
+    if compared < CYCLES - 1:
+        raise ReadError(f"captured word compared in {compared} frames, not {CYCLES - 1}")
+    if not setup or not hold:
+        raise ReadError("the captured word never changes")
+    return errors, min(setup), min(hold)
+
+
 def analyse(table, values):
     for key in ("vdd", "dcin", "rfb1_ohm", "ib_start", "ib_end", "vrefn", "vrefp"):
         if key not in values:
             raise ReadError(f"value {key} is missing")
     needed = ["time", "s1", "vcm", "ch"] + [f"{name}{k}" for k in range(PATHS)
-                                      for name in ("w", "bit", "d", "far", "sap", "san")]
+                                      for name in ("w", "bit", "d", "far", "sap", "san", "word")] + ["dclk"]
     for name in needed:
         if name not in table:
             raise ReadError(f"column {name} is missing")
@@ -174,13 +205,14 @@ def analyse(table, values):
     if abs(drift) > S1_DRIFT_TOLERANCE:
         raise ReadError(f"offset-nulling loop not settled: S1 moves {drift * 1e3:.3f} mV over the counted cycles")
 
-    bits, margins_at, decisions, gate = [], [], [], []
+    bits, middles_of, margins_at, decisions, gate = [], [], [], [], []
     for k in range(PATHS):
         middles = window_middles(time, table[f"w{k}"], vdd, COUNT_START, COUNT_END)
         if len(middles) != CYCLES:
             raise ReadError(f"path {k}: {len(middles)} windows counted, not {CYCLES}")
         path_bits = read_bits(time, table[f"bit{k}"], middles, vdd)
         bits.append(path_bits)
+        middles_of.append(middles)
 
         opens = crossings(time, table[f"w{k}"], vdd / 2, rising=True)
         opens = opens[(opens >= COUNT_START) & (opens < COUNT_END)]
@@ -199,6 +231,8 @@ def analyse(table, values):
         sink = np.where(path_bits == 1, values["vrefn"], values["vrefp"])
         gate.append(gate_resistance(far, sink, node, values["rfb1_ohm"]))
 
+    capture_errors, capture_setup, capture_hold = captured_word(
+        time, [table[f"word{k}"] for k in range(PATHS)], table["dclk"], middles_of, bits, vdd)
     all_bits = np.concatenate(bits)
     s1_offset = np.mean(table["s1"][time >= COUNT_START] - table["vcm"][time >= COUNT_START])
     return dict(err_pct_fs=error_pct_fs(all_bits, values["dcin"]),
@@ -206,7 +240,10 @@ def analyse(table, values):
                 decision_margin_ns=1e9 * decision_margin(margins_at, decisions),
                 gate_ohm=max(gate),
                 s1_offset_mv=1e3 * s1_offset,
-                s1_drift_mv=1e3 * drift)
+                s1_drift_mv=1e3 * drift,
+                capture_errors=capture_errors,
+                capture_setup_ns=1e9 * capture_setup,
+                capture_hold_ns=1e9 * capture_hold)
 
 
 def run_post(bench, analyse_record, folder=None):

@@ -14,7 +14,8 @@ def test_crossings_direction_and_interpolation():
     assert post.crossings(time, wave, 0.25, rising=False) == pytest.approx([1.75])
 
 
-def frame_record(pattern, dcin=0.0, late=0.0, far_drop=0.01, ib_end=0.7, start=0.38e-6, end=2.66e-6, s1_slope=0.0):
+def frame_record(pattern, dcin=0.0, late=0.0, far_drop=0.01, ib_end=0.7, start=0.38e-6, end=2.66e-6, s1_slope=0.0,
+                 capture_delay=(0.2e-9,) * 4):
     """Synthetic record: windows in slot k of each 10 ns frame, bits settled half a slot early."""
     time = np.arange(start, end, 5e-12)
     frame = np.floor(time / (4 * SLOT)).astype(int)
@@ -32,6 +33,9 @@ def frame_record(pattern, dcin=0.0, late=0.0, far_drop=0.01, ib_end=0.7, start=0
         table[f"sap{k}"] = np.where(edge, VDD, 0.0)
         table[f"san{k}"] = np.zeros_like(time)
         table[f"far{k}"] = np.where(bit == 1, far_drop, VDD - far_drop)
+        captured = time - ((k + 0.5) * SLOT + capture_delay[k])
+        table[f"word{k}"] = pattern[np.floor(captured / (4 * SLOT)).astype(int) % len(pattern), k] * VDD
+    table["dclk"] = np.where(slot < 2, VDD, 0.0)
     values = dict(vdd=VDD, dcin=dcin, rfb1_ohm=20e3, ib_start=0.7, ib_end=ib_end, vrefn=0.0, vrefp=VDD)
     return table, values
 
@@ -145,3 +149,19 @@ def test_decision_more_than_half_a_slot_early_is_found():
     # the comparator clock leads its window by about 1.4 ns at tt
     table, values = frame_record(pattern_with_mean(0.5), late=-0.3e-9)
     assert post.analyse(table, values)["decision_margin_ns"] == pytest.approx(1.55, abs=0.02)
+
+
+def test_captured_word_matches_and_gives_its_margins():
+    table, values = frame_record(pattern_with_mean(0.75), dcin=0.5)
+    result = post.analyse(table, values)
+    assert result["capture_errors"] == 0
+    assert result["capture_setup_ns"] == pytest.approx(1.05, abs=0.01)
+    assert result["capture_hold_ns"] == pytest.approx(1.45, abs=0.01)
+
+
+def test_word_captured_after_dclk_is_counted_as_errors():
+    # path 3 captured 1.5 ns late changes just after DCLK, so the edge still sees the previous frame
+    table, values = frame_record(pattern_with_mean(0.5), capture_delay=(0.2e-9, 0.2e-9, 0.2e-9, 1.5e-9))
+    result = post.analyse(table, values)
+    assert result["capture_errors"] > 50
+    assert result["capture_hold_ns"] < 0.3

@@ -16,7 +16,7 @@ Dewkay is a second-order continuous-time K-delta-1-sigma modulator for motor-cur
                                  BIAS (constant-gm) ──> IB1, IB2
 ```
 
-Every block is a hand-written ngspice subcircuit in cells/, sized from the gm/ID and delay tables in doc/sizing/ (made by `make tables`). The top level is cells/dewkay.spice. The loop coefficients come from dewkay/loop.py. The first integrator is drawn by layout/int1.py (doc/layout.md), and every testbench that holds it simulates its extracted netlist. The sinc3 decimator and the behavioural model are not built yet (signoff/pending).
+Every block is a hand-written ngspice subcircuit in cells/, sized from the gm/ID and delay tables in doc/sizing/ (made by `make tables`). The top level is cells/dewkay.spice. The loop coefficients come from dewkay/loop.py. The first integrator is drawn by layout/int1.py (doc/layout.md), and every testbench that holds it simulates its extracted netlist. Four capture flip-flops hand the four decisions of each frame to the sinc3 decimator (rtl/dec_sinc3.sv, doc/decimator.md) as one word on DCLK. The behavioural model (dewkay/model.py) takes its parameters from block simulations at the same corner and mismatch draw. The datasheet is doc/datasheet.md.
 
 ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair senses S1 against VCM through a low-pass filter, is chopped at its input and output by a 25 MHz clock (CH, CHB) that clkgen divides from DCLK, and integrates onto a capacitor that steers a nulling pair on ota1's first-stage drains. The 400 MHz signal path has no switch. Each comparator takes VCM through about 190 ohm with 175 fF, which matches the source impedance of OUT2, so the kickback of its clock edge reaches both inputs alike.
 
@@ -30,7 +30,8 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 | VIN | input | signal, VCM +/- FS |
 | CLK | input | 400 MHz clock |
 | BIT0..BIT3 | output | latched decision of path k, valid during window k |
-| DCLK | output | 100 MHz phase P0 for the decimator |
+| WORD0..WORD3 | output | the four decisions of one frame, captured in the middle of each window, stable about the rising DCLK edge |
+| DCLK | output | 100 MHz phase P0, the decimator's clock |
 
 ## Results
 
