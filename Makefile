@@ -8,7 +8,7 @@ OPAMPS := --opamps tt 77.4 619 39.0 892 \
           --opamps ff_hot 65.2 926 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables loop gds layout layout-plot demo tone crossings model-dc-sweep test pytest signoff clean
+.PHONY: all tables loop gds layout layout-plot demo tone crossings model-dc-sweep datasheet-plots test pytest signoff clean
 
 all: tables loop layout
 
@@ -52,6 +52,11 @@ crossings:
 model-dc-sweep:
 	mkdir -p build
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.model sweep | tee build/model_dc_sweep.txt
+
+# outside CI: the datasheet's plots from the last signoff run of signoff/dewkay.toml and an int1_ac run
+datasheet-plots:
+	signoff sim signoff/dewkay.toml int1_ac --out build/signoff/plots_int1_ac
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.plots --run "$(RUN)"
 
 pytest:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests

@@ -27,6 +27,7 @@ let pm_a = 180 + a_phase
 echo "dc_gain_db = $&dc_gain"
 echo "ugb_mhz = $&ugb"
 echo "pm_a_deg = $&pm_a"
+wrdata int1_ac_gain.txt a_db a_ph
 
 * RETURN RATIO FROM CURRENT AT OUT1
 alter @vin[acmag] = 0

@@ -137,6 +137,11 @@ def block_parameters(sim, vdd, seed, residual=False):
         got["residual_pct_fs"] = float(offset["offset_pct_fs"])
         got["nul_step_mv"] = float(offset["nul_step_mv"])
 
+    return parameters_from(got, vdd, seed), got
+
+
+def parameters_from(got, vdd, seed):
+    """The model's parameters from the block figures of one corner and draw."""
     paths = range(model.PATHS)
     parameters = model.Parameters(
         vdd=vdd, seed=seed,
@@ -151,7 +156,7 @@ def block_parameters(sim, vdd, seed, residual=False):
         tau_ps=tuple(got[f"tau{k}_ps"] for k in paths),
         residual_pct_fs=got["residual_pct_fs"],
         noise1_uv=got["noise1_uv"], noise2_uv=got["noise2_uv"])
-    return model.scaled(parameters, got["rin_ohm"], got["c1_farad"]), got
+    return model.scaled(parameters, got["rin_ohm"], got["c1_farad"])
 
 
 def printed(parameters):

@@ -25,8 +25,11 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - serious
      - The decimator must compute the exact sinc3 over 64 of the 400 MHz stream, four steps per
        100 MHz clock, with 19-bit registers.
-     - Not built yet. The decimator and its bench against the model's own 400 MHz sinc3 are on the
-       pending list.
+     - dec_bench compares every output of rtl/dec_sinc3.sv with the exact 400 MHz sinc3 in
+       dewkay/sinc3.py on a tone and a DC bitstream of the model, and fails a decimated SNDR more
+       than 1 dB below the bitstream's in-band SNDR (0 failures in the CI run of 2026-12-24 15:34).
+       The planted fault dec_comb_short is caught by it. A sum of the four bits with a sinc3 by 16
+       gave 41.5 dB against 74.3 dB on one ideal-loop stream (doc/decimator.md).
    * - 2
      - Windows decoded from the phases take their two edges from different outputs, so a 10 ps
        lag between Q and QB gives unequal window widths and costs about 12 dB of SNDR.
@@ -34,7 +37,8 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - clkgen uses four identical window flip-flops that load the decoded state, with equal loads
        on every phase line.
      - clkgen_windows prints the four widths and their spread, held to 2 ps at every corner by
-       the project's row window_spread. The model, which would take the widths, is not built.
+       the project's row window_spread. The model takes each path's charge widths from its own
+       short clkgen run at the same corner and draw.
    * - 3
      - OTA2 at 300 MHz delivers only 78% of the Rz step half a slot after the edge, and both
        integrators lose gain.
@@ -57,8 +61,9 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - moderate
      - Rfb1 is made of 2 um wide units. The window flip-flops are identical cells.
      - window_mismatch over 30 fixed-seed draws at tt (make crossings) gave 2.09 ps for the window
-       width and 0.086% for Rfb1, against 1 ps and 0.05%. The model over five draws is on the
-       pending list.
+       width and 0.086% for Rfb1, against 1 ps and 0.05%. model_sndr over five draws reads 54.4 to
+       57.8 dB at ss_cold (CI run of 2026-12-24 15:34), and equal paths lift the worst draw by about
+       4 dB, so both stay on the pending list.
    * - 6
      - With OTA1 at 40 dB and 0.3 mV offset the DC error reaches the 1% typical limit.
      - moderate
@@ -79,7 +84,9 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - serious
      - mod_dc prints the latest decision against its window opening.
      - The project's row decision_margin, at least 0 ns at every corner and DC level.
-       model_agreement is not built yet. Comparator kickback made one decision late at ss_cold
+       model_agreement compares the model with the transistors at five DC levels at tt. With the
+       capture flip-flops, decision_margin read -0.198 ns at ss_cold in the CI run of 2026-12-24
+       15:34 and is back on the pending list. Comparator kickback made one decision late at ss_cold
        during this work, and each comparator's VCM input now sees the source impedance of OUT2
        (modulator notes). A later decision at ss_cold, on an input that crossed zero as the
        comparator began to evaluate, is open in the pending list (modulator notes).
@@ -101,8 +108,8 @@ did, and the run or test that covers it. Figures are from the schematic, from th
        22.3 nV/sqrt(Hz).
      - moderate
      - The pair and load of OTA1 were widened for flicker noise (row 19).
-     - int1_noise, a .noise estimate (row 19). The model bench that takes it is on the pending
-       list.
+     - int1_noise, a .noise estimate (row 19). The model bench adds it as seeded white noise of
+       the same in-band power and says so.
    * - 12
      - int2_pm taken from A = -v(OUT)/v(S) alone leaves out Rz, C2 and the capacitance at S2. The
        return ratio around OTA2 crosses unity with less margin than A does.
@@ -234,4 +241,5 @@ did, and the run or test that covers it. Figures are from the schematic, from th
      - serious
      - The op-amps were made faster at the real bias (rows 13 and 19), and ``make tone`` runs the
        same record.
-     - ``make tone`` at tt and ss_cold (README). The model comparison comes with the model.
+     - ``make tone`` at tt and ss_cold (README). The model's comparison with these records over
+       ten tone phases has not been run and is on the pending list.

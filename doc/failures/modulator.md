@@ -111,3 +111,11 @@ With the extracted int1, mod_dc at tt stopped with a time step too small at node
 - Scratch runs of the record at +0.5 FS with the machine loaded: a 50 ps largest step ran through in 15.6 minutes, trtol = 10 in 18.2, trtol = 7 in 19.9 and a 20 ps largest step in 21.4. The record at -0.5 FS ran through with trtol = 10 and a 50 ps largest step in 25.8 minutes beside ten other runs. Nine records with a 20 ps largest step beside three other runs did not finish within the bench's 30 minutes.
 - What was changed: mod_dc runs at trtol = 10 with a 50 ps largest step, and its bench time-out is 45 minutes, because CI runs nine records side by side. The cause of the stops is still open (pending vcm_timestep).
 
+
+## Run time of mod_dc with the extracted int1
+
+With the extracted int1 at trtol 10 and a 50 ps largest step, one mod_dc record took 18 to 20 minutes beside eight others in the CI run of 2026-12-24 10:45, and the nine records ran in two waves on eight cores, so mod_dc alone set 38 minutes of CI. The plan gives a record 8 minutes.
+
+- Cause: the time goes into the device models. ngspice's rusage over 0.38 to 0.6 us of the tt record at 0 FS (scratch runs of the sign-off deck, four beside each other) gave 1841 equations, 18956 accepted and 3501 rejected time points, 3.7 iterations a point and 172 of 193 s in loading the models. The circuit holds 482 transistors, 250 of them in clkgen, and the capture flip-flops add 96 more.
+- Tried on the same span: trtol 20 took 16% less time, a 100 ps largest step 7% less, both together 26% less, trap in place of gear 12% less, and abstol 1e-10 or vntol 1e-5 nothing. trtol 20 is the setting that stopped at VCM with the extracted int1, and the others are too small to bring a record to 8 minutes.
+- Open: a record within 8 minutes needs fewer devices that switch in every slot or fewer time points per slot. The record length is fixed by the DC rows (0.4 us of start-up, 32 settling and 192 counted cycles). The CI time stands in the pending list.
