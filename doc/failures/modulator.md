@@ -119,3 +119,10 @@ With the extracted int1 at trtol 10 and a 50 ps largest step, one mod_dc record 
 - Cause: the time goes into the device models. ngspice's rusage over 0.38 to 0.6 us of the tt record at 0 FS (scratch runs of the sign-off deck, four beside each other) gave 1841 equations, 18956 accepted and 3501 rejected time points, 3.7 iterations a point and 172 of 193 s in loading the models. The circuit holds 482 transistors, 250 of them in clkgen, and the capture flip-flops add 96 more.
 - Tried on the same span: trtol 20 took 16% less time, a 100 ps largest step 7% less, both together 26% less, trap in place of gear 12% less, and abstol 1e-10 or vntol 1e-5 nothing. trtol 20 is the setting that stopped at VCM with the extracted int1, and the others are too small to bring a record to 8 minutes.
 - Open: a record within 8 minutes needs fewer devices that switch in every slot or fewer time points per slot. The record length is fixed by the DC rows (0.4 us of start-up, 32 settling and 192 counted cycles). The CI time stands in the pending list.
+
+## Late decision at ss_cold after the capture flip-flops
+
+With the four capture flip-flops on the comparator clocks and the decision lines, the CI run of 2026-12-24 15:34 read decision_margin -0.198 ns at ss_cold and +0.5 FS and -0.003 ns at 0 FS. The same three ss_cold records read 0.18 to 0.30 ns in the CI run of 10:00 without the flip-flops.
+
+- Cause: the flip-flops add a small load on each C_k and BIT_k line, and the records took other paths (the DC figures changed too, for example 1.82 to 1.56% FS at -0.5 FS). A late decision needs OUT2 within a few tens of uV of VCM at the start of evaluation, about 4e-4 per decision at ss_cold from the StrongARM's regeneration time (design review, finding 33), so one record of 768 decisions shows it or not by chance. This is inferred from the figures. The late decisions of this run were not traced in the waveforms.
+- Fix: none yet. The row is back on the pending list. The late-decision rate and a faster regeneration at ss_cold belong to the late-decision work (v_late).
