@@ -8,7 +8,7 @@ OPAMPS := --opamps tt 77.4 619 39.0 892 \
           --opamps ff_hot 65.2 926 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables loop gds layout layout-plot demo tone crossings model-dc-sweep datasheet-plots test pytest signoff clean
+.PHONY: all tables loop gds layout layout-plot demo tone tone-compare crossings model-dc-sweep datasheet-plots test pytest signoff clean
 
 all: tables loop layout
 
@@ -38,10 +38,18 @@ layout-plot: gds
 demo:
 	$(PYTHON) -m dewkay.demo
 
-# outside CI: 4096 decisions on a -6 dBFS tone at tt and ss_cold, about an hour of one thread each
+# outside CI: 4096 decisions on a -6 dBFS tone at tt and ss_cold, two hours or more of one thread each
 tone:
 	mkdir -p build
 	$(PYTHON) -m dewkay.tone --corners tt ss_cold | tee build/tone.txt
+
+# outside CI: the model on the schematic's block figures against the records of make tone
+tone-compare:
+	signoff sim signoff/dewkay.toml model --corner tt --schematic --samples 0 --out build/signoff/tone_model_tt
+	signoff sim signoff/dewkay.toml model --corner ss_cold --schematic --samples 0 --out build/signoff/tone_model_ss_cold
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.tone_compare --tone build/tone.txt \
+		--log tt build/signoff/tone_model_tt/spec/model/tt/command.log \
+		--log ss_cold build/signoff/tone_model_ss_cold/spec/model/ss_cold/command.log | tee build/tone_compare.txt
 
 # outside CI: the crossings of the supply, temperature and passive corners, the 100 ohm VCM source and overload
 crossings:

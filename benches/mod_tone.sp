@@ -16,8 +16,9 @@ set wr_vecnames
 save VIN VCM xdut.out1 xdut.out2 xdut.w0 xdut.w1 xdut.w2 xdut.w3 BIT0 BIT1 BIT2 BIT3
 
 * trtol raised from 7 to 20 cuts the time points by a third. Its check against reltol = 1e-4 is in the modulator notes.
+* With a 100 ps largest step the tt record stopped at VCM, and with 20 ps it ran through (modulator notes).
 option trtol=20
-tran 20p $&tstop 0.38u 100p
+tran 20p $&tstop 0.38u 20p
 linearize
 let vin = v(VIN)
 let vcm = v(VCM)

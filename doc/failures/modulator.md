@@ -120,6 +120,27 @@ With the extracted int1 at trtol 10 and a 50 ps largest step, one mod_dc record 
 - Tried on the same span: trtol 20 took 16% less time, a 100 ps largest step 7% less, both together 26% less, trap in place of gear 12% less, and abstol 1e-10 or vntol 1e-5 nothing. trtol 20 is the setting that stopped at VCM with the extracted int1, and the others are too small to bring a record to 8 minutes.
 - Open: a record within 8 minutes needs fewer devices that switch in every slot or fewer time points per slot. The record length is fixed by the DC rows (0.4 us of start-up, 32 settling and 192 counted cycles). The CI time stands in the pending list.
 
+## CI time with every row built
+
+The clean-clone CI run of 2026-12-24 15:34 took 71 minutes on eight cores, and the official run of the same circuit 70 minutes (4202 s), against the 30 aimed at.
+
+- Cause: CI is bound by CPU, not by the order of the runs. The simulation folders of that run give these minutes of one thread, from the first to the last file of each run.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| mod_dc | 9 | 209 |
+| model_dc | 5 | 138 |
+| int1_offset | 35 | 88 |
+| model | 15 | 15 |
+| clkgen_windows | 3 | 13 |
+| comp_offset | 30 | 7 |
+| dec_flow and the rest | | 3 |
+
+- The 473 CPU minutes fill eight cores for 59 minutes, and the planted faults add 8 minutes after them (the model fault reruns 15 model runs two at a time). The fourteen transistor records of the modulator alone (347 minutes) fill 43 minutes. A CI run of 30 minutes would need each record at about 8 minutes beside seven others, a third of what it takes, while 89% of a record goes into the device models and the record length is fixed by the DC rows.
+- Recorded attempts: the clock generator cut from 424 to 202 transistors with reltol 1e-3 and gear (first pass), trtol 20 with a 100 ps largest step (second pass), KLU, looser abstol, vntol and chgtol and a 200 ps largest step (third pass), the extracted int1 merged to one instance a device (458 to 74 transistors), and trtol 20 on the extracted int1 (it stopped at VCM). Each is in the notes above and in the layout notes.
+- The remaining levers are small against a factor of three. Lighter flip-flops for the four capture and two chopper-divider stages would remove about 72 of 578 transistors (about 11% of a record), and a shorter model_windows deck about 20 s of each model run.
+- Open. The CI time stays in the pending list with the figure of the run of 15:34.
+
 ## Late decision at ss_cold after the capture flip-flops
 
 With the four capture flip-flops on the comparator clocks and the decision lines, the CI run of 2026-12-24 15:34 read decision_margin -0.198 ns at ss_cold and +0.5 FS and -0.003 ns at 0 FS. The same three ss_cold records read 0.18 to 0.30 ns in the CI run of 10:00 without the flip-flops.
