@@ -69,7 +69,7 @@ Every row of the specification and of our own, at each corner with its source, i
 
 The drawn int1 is 45067 um2 (int1.area_um2) with 1981 fF of wiring (int1.wiring_fF). The DC rows count 768 bits, so one bit is 0.26% FS. int1_offset, int1_offset_hot, window_charge_balance, decision_margin, model_sndr, the noise of int1, the path weight mismatch, the CI time and the model's comparison with the transistor tone records stand in signoff/pending with their figures, and the notes under doc/failures/ keep what was tried.
 
-The decimator (doc/decimator.md) passes its bench, reset test and flow. The model (doc/datasheet.md, Behavioural model) misses 58 dB at ss_cold over mismatch, because the charge widths and Rfb1 of the four paths differ by more than the plan allowed. The tone records of the transistor loop (`make tone`, no device noise) gave 58.7 dB at tt and 53.1 dB at ss_cold before the drawn int1 (run of 2026-12-23 19:05).
+The decimator (doc/decimator.md) passes its bench, reset test and flow. The model (doc/datasheet.md, Behavioural model) misses 58 dB at ss_cold over mismatch, because the charge widths and Rfb1 of the four paths differ by more than the plan allowed. The tone records of the schematic loop (`make tone`, no device noise, 20 ps largest step) gave 56.2 dB at tt and 54.5 dB at ss_cold (run of 2026-12-24 18:55, with the capture flip-flops), against 58.6 and 53.1 dB before the capture flip-flops (runs of 2026-12-23). The model reads 6 to 8 dB more on the same tone, mostly because it leaves out the fast nulling loop (doc/datasheet.md, Model against the transistor tone records).
 
 Four planted faults are caught in CI: a start-up device with its gate on VSS (bias_startup), the S1 strap left off one Rfb1 unit (LVS of int1), ota2's Miller capacitor at a tenth of its area (model_ota2_fit) and one comb register of the decimator a bit short (dec_bench).
 
@@ -94,7 +94,7 @@ bash .ci/run                                               # the tests exactly a
 
 Two longer runs are kept outside CI. Their results are in the tables above and in doc/crossings.md:
 
-- `make tone` runs 4096 decisions on a -6 dBFS tone at tt and ss_cold (about an hour of one thread each) and prints SNDR, SFDR, HD2 and HD3.
+- `make tone` runs 4096 decisions on a -6 dBFS tone at tt and ss_cold (about two hours of one thread each) and prints SNDR, SFDR, HD2 and HD3. `make tone-compare` then runs the model on the same tone over ten tone phases with the block figures of the schematic at both corners.
 - `make crossings` runs `signoff run crossings/dewkay_crossings.toml`: the short benches and mod_dc at -0.5 FS at the crossings of supply, temperature and passives, mod_dc with a 100 ohm VCM source, the overload recovery, the DC rows over five mismatch draws and the window and Rfb1 mismatch over 30 draws.
 
 ## Documents

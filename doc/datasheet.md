@@ -115,7 +115,17 @@ The model bench (`model`) simulates its blocks at the corner and mismatch draw o
 
 At tt the model's DC transfer lies within 0.52 to 0.78% FS of the transistors at the five levels of model_agreement (CI run of 2026-12-24 15:34), and its bitstream mean is one or two counts of 768 lower than the transistors' at every level. Over the fifteen corners and draws of that run model_sndr reads 58.0 to 59.6 dB at tt, 54.4 to 57.8 dB at ss_cold and 58.9 to 59.2 dB at ff_hot. At ss_cold it misses 58 dB because the charge widths and Rfb1 of the four paths differ, and equal paths lift the worst draw by about 4 dB. One model run, block simulations included, takes 58 to 68 s of one thread.
 
-The model does not yet carry two effects that the transistor tone records show (design review, finding 30). The fast nulling loop makes most of their HD3, and the bias core's inversion level makes most of the loss at ss_cold. Both circuits change next, so we record the gap here rather than model the present behaviour. The comparison of the model with the `make tone` records over ten tone phases has not been run yet.
+### Model against the transistor tone records
+
+`make tone` ran the schematic modulator on 4096 decisions of a -6 dBFS tone at 488.28 kHz (trtol 20, 20 ps largest step, no device noise), and `make tone-compare` ran the model on the same tone and analysis over ten tone phases, without noise, with the block figures of the same schematic at the same corner (runs of 2026-12-24 18:55 to 21:08). A third record held NUL at G for good, a scratch copy of ota1 with the power-on hold switches left on, so that the nulling loop is out of the tone.
+
+| record | transistor SNDR (dB) | model SNDR, mean and range (dB) | transistor HD2 / HD3 (dBc) | model HD2 / HD3 (dBc) |
+|---|---|---|---|---|
+| tt | 56.2 | 63.9, 61.9 to 66.6 | -69.5 / -68.2 | -81.4 / -78.2 |
+| tt, NUL held at G | 60.6 | 63.9, 61.9 to 66.6 | -73.4 / -73.3 | -81.4 / -78.2 |
+| ss_cold | 54.5 | 60.7, 58.4 to 64.0 | -65.7 / -64.9 | -74.9 / -72.6 |
+
+The model does not agree with the transistors. Its harmonics are 8 to 12 dB lower and the transistor SNDR lies below the model's range at both corners. Holding NUL closes 4.4 dB of the 7.7 dB SNDR gap at tt and half of the HD3 gap, so the fast nulling loop is the largest effect that the model lacks (design review, finding 30). The loss at ss_cold follows the bias core's inversion level in the same finding. Both circuits change next, so we record the gap with its cause rather than model the present loop. The 3.3 dB and the HD2 of 8 dB that remain with NUL held are not traced yet. The transistor SFDR (59.8 dB at tt) is set by a spur that is not a low harmonic.
 
 ## Plots
 

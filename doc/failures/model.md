@@ -6,3 +6,10 @@ The first model bench read 54.4 to 57.8 dB at ss_cold over the five locked draws
 
 - Cause: the four paths differ in charge width (2588 to 2603 ps in ss_cold draw 1) and in Rfb1, and the mismatch folds quantisation noise from near fs/2 into the band. With the four paths of that draw made equal, the model rose from 54.0 to 58.0 dB (scratch model run). The window width sigma of 2.09 ps and the Rfb1 sigma of 0.086% are already pending against 1 ps and 0.05% (path_weight_mismatch).
 - Fix: none yet, first cut. The row stands in the pending list with its figure. The model also lacks two losses that the transistor tone records show (the HD3 of the fast nulling loop and the ss_cold bias), which change with the next circuits.
+
+## Model against the tone records
+
+The model reads 7.7 dB more SNDR than the schematic's tone record at tt (63.9 mean over ten tone phases against 56.2 dB) and 6.2 dB more at ss_cold (60.7 against 54.5 dB), with HD2 and HD3 8 to 12 dB lower (make tone and make tone-compare, 2026-12-24 18:55 to 21:08, datasheet, Behavioural model).
+
+- Cause: mostly the fast nulling loop, which the model leaves out. A tt record with NUL held at G read 60.6 dB, HD2 -73.4 and HD3 -73.3 dBc, so the loop costs 4.4 dB and about 5 dB of HD3. The rest (3.3 dB and an HD2 gap of 8 dB with NUL held) is not traced. The op-amp settling at each output level and the voltage coefficient of the rppd units are not in the model.
+- Fix: none yet. The nulling loop gets its tracking gear next, and the comparison is repeated on that circuit before the model gains another effect. The item stands in the pending list.
