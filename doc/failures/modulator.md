@@ -140,7 +140,7 @@ The clean-clone CI run of 2026-12-24 15:34 took 71 minutes on eight cores, and t
 - Recorded attempts: the clock generator cut from 424 to 202 transistors with reltol 1e-3 and gear (first pass), trtol 20 with a 100 ps largest step (second pass), KLU, looser abstol, vntol and chgtol and a 200 ps largest step (third pass), the extracted int1 merged to one instance a device (458 to 74 transistors), and trtol 20 on the extracted int1 (it stopped at VCM). Each is in the notes above and in the layout notes.
 - The remaining levers are small against a factor of three. Lighter flip-flops for the four capture and two chopper-divider stages would remove about 72 of 578 transistors (about 11% of a record), and a shorter model_windows deck about 20 s of each model run.
 - Open. The CI time stays in the pending list with the figure of the run of 15:34.
-- A clean-clone CI run of 2026-12-24 20:47 was started while three make tone records and two scratch studies shared the machine (load about 11 on eight cores). The three ss_cold mod_dc records ran through in about 41 minutes with the figures of the run of 15:34, but the six tt and ff_hot records reached the bench time-out of 45 minutes, so the run was stopped. CI must have the machine to itself.
+- A clean-clone CI run of 2026-12-24 20:47 was started while three make tone records and two scratch studies shared the machine (load about 11 on eight cores). The three ss_cold mod_dc records ran through in about 41 minutes with the figures of the run of 15:34, but the five tt and ff_hot records that started with them reached the bench time-out of 45 minutes, so the run was stopped. CI must have the machine to itself.
 
 ## Late decision at ss_cold after the capture flip-flops
 
