@@ -271,6 +271,15 @@ def tone_input(count, settle=TONE_SETTLE, tone_bin=TONE_BIN, dbfs=TONE_DBFS, pha
     return 10 ** (dbfs / 20) * np.sin(2 * np.pi * tone_bin * index / count + phase)
 
 
+def tone_phases(p, count, tone_bin, phases, dbfs=TONE_DBFS, noise=True):
+    """Record and figures of one run a tone phase, each with its own noise draw."""
+    for index in range(phases):
+        trial = dataclasses.replace(p, seed=p.seed * phases + index)
+        x = tone_input(count, tone_bin=tone_bin, dbfs=dbfs, phase=2 * np.pi * index / phases)
+        record = simulate(trial, x, noise=noise)
+        yield record, tone.analyse(record.bits[TONE_SETTLE:], tone_bin=tone_bin, osr=OSR)
+
+
 def tone_figures(p, count=TONE_DECISIONS, tone_bin=TONE_BIN, phases=TONE_PHASES):
     """SNDR and SFDR by the analysis of dewkay.tone (Hann window, coherent tone, OSR 64).
 
@@ -278,10 +287,7 @@ def tone_figures(p, count=TONE_DECISIONS, tone_bin=TONE_BIN, phases=TONE_PHASES)
     averaged over records at several tone phases, each with its own noise draw, and the SFDR is the worst.
     """
     ratios, sfdr, hd2, hd3, late, swing1, swing2 = [], [], [], [], 0, 0.0, 0.0
-    for index in range(phases):
-        trial = dataclasses.replace(p, seed=p.seed * phases + index)
-        record = simulate(trial, tone_input(count, tone_bin=tone_bin, phase=2 * np.pi * index / phases))
-        figures = tone.analyse(record.bits[TONE_SETTLE:], tone_bin=tone_bin, osr=OSR)
+    for record, figures in tone_phases(p, count, tone_bin, phases):
         ratios.append(10 ** (-figures["sndr_db"] / 10))
         sfdr.append(figures["sfdr_db"])
         hd2.append(10 ** (figures["hd2_dbc"] / 10))

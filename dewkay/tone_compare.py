@@ -1,7 +1,6 @@
 """The model against the transistor tone records of make tone, on the same tone and analysis."""
 
 import argparse
-import dataclasses
 import math
 import pathlib
 import re
@@ -56,15 +55,8 @@ def read_transistor(path, corner):
 
 def model_phases(parameters, phases=PHASES, noise=False):
     """Figures of the model over records of make tone's length, one a tone phase."""
-    count = tone.DECISIONS
-    dbfs = 20 * math.log10(AMPLITUDE)
-    rows = []
-    for index in range(phases):
-        trial = dataclasses.replace(parameters, seed=parameters.seed * phases + index)
-        x = model.tone_input(count, tone_bin=tone.TONE_BIN, dbfs=dbfs, phase=2 * np.pi * index / phases)
-        record = model.simulate(trial, x, noise=noise)
-        rows.append(tone.analyse(record.bits[model.TONE_SETTLE:], tone_bin=tone.TONE_BIN, osr=tone.OSR))
-    return rows
+    return [figures for _, figures in model.tone_phases(parameters, tone.DECISIONS, tone.TONE_BIN, phases,
+                                                         dbfs=20 * math.log10(AMPLITUDE), noise=noise)]
 
 
 def compare(transistor, rows, tolerance=HARMONIC_TOLERANCE_DB):
