@@ -8,7 +8,7 @@ OPAMPS := --opamps tt 77.4 619 39.0 892 \
           --opamps ff_hot 65.2 926 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables loop gds layout layout-plot demo tone tone-compare crossings model-dc-sweep datasheet-plots test pytest signoff clean
+.PHONY: all tables loop gds layout layout-plot demo tone tone-compare crossings model-dc-sweep datasheet-plots ci-time test pytest signoff clean
 
 all: tables loop layout
 
@@ -65,6 +65,10 @@ model-dc-sweep:
 datasheet-plots:
 	signoff sim signoff/dewkay.toml int1_ac --out build/signoff/plots_int1_ac
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m dewkay.plots --run "$(RUN)"
+
+# minutes of one thread for each testbench of signoff runs, and their wall time, from the run folders
+ci-time:
+	$(PYTHON) -m dewkay.ci_time $(or $(RUN),build/signoff/dewkay build/signoff/int1)
 
 pytest:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests

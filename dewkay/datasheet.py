@@ -12,7 +12,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- rows: written by python3 -m dewkay.datasheet -->"
 END = "<!-- end of rows -->"
 
-# SOURCE OF EACH BENCH
+# SOURCE OF EACH BENCH OR FIGURE
 # Benches that hold int1 simulate its extracted layout; the rest of the circuit is schematic.
 SOURCE = {
     "mod_dc": "extracted int1, schematic rest",
@@ -25,7 +25,7 @@ SOURCE = {
     "comp_delay": "schematic",
     "comp_offset": "schematic",
     "model": "model, block figures of the same corner and draw",
-    "model_dc": "model against extracted int1 and schematic rest",
+    "mod_dc.dev_pct_fs": "model against extracted int1 and schematic rest",
     "dec_bench": "RTL in Icarus",
     "dec_reset": "RTL in Icarus",
     "dec_flow": "OpenROAD flow",
@@ -79,7 +79,7 @@ def table(config, values_csv, run):
         cells = [figure_text(found.get(corner, [])) for corner in CORNERS]
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {SOURCE.get(bench, bench)} |")
+                     + " | ".join(cells) + f" | {SOURCE.get(row['figure'], SOURCE.get(bench, bench))} |")
     return "\n".join(lines)
 
 

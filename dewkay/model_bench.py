@@ -13,7 +13,6 @@ from dewkay import int1_offset_post, mod_dc_post, model
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECK_MINUTES = 10
-MOD_DC_MINUTES = 40
 OFFSET_START = 0.4e-6          # as int1_offset; under mismatch NUL still moves 0.4 to 0.7 mV a period at 0.3 us
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error|"
                    r"no such vector|measure.*failed", re.IGNORECASE | re.MULTILINE)
@@ -177,30 +176,6 @@ def printed(parameters):
     return lines
 
 
-# TRANSISTOR DC RECORD
-
-def mod_dc_template():
-    """benches/mod_dc.sp with its includes made absolute, since the deck runs in the bench folder."""
-    text = (BENCHES / "mod_dc.sp").read_text()
-    text = re.sub(r"(?im)^\.include\s+\.\./cells/dewkay\.spice\s*$", f'.include "{ROOT}/cells/dewkay.spice"', text)
-    return re.sub(r"(?im)^\.include\s+modulator\.spice\s*$", f'.include "{BENCHES}/modulator.spice"', text)
-
-
-def transistor_mean(sim, level, record=None):
-    """Bitstream mean of the transistor modulator at this level, by mod_dc and its post script."""
-    folder = pathlib.Path(record) if record else sim.folder
-    if not record:
-        sim.run("mod_dc", [], template=mod_dc_template(), params={"dcin": level}, minutes=MOD_DC_MINUTES)
-    try:
-        table = mod_dc_post.read_table(folder / "mod_dc.txt")
-        values = mod_dc_post.read_values(folder / "mod_dc.values")
-        if abs(values["dcin"] - level) > 1e-9:
-            raise BenchError(f"the mod_dc record is at {values['dcin']}, not {level}")
-        return mod_dc_post.analyse(table, values)["bit_mean"]
-    except (mod_dc_post.ReadError, KeyError) as error:
-        raise BenchError(f"mod_dc: {error}") from None
-
-
 # MAIN
 
 def environment(name):
@@ -211,35 +186,24 @@ def environment(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dewkay.model_bench")
-    parser.add_argument("--dc", action="store_true", help="model against the transistor mod_dc at SIGNOFF_DCIN")
-    parser.add_argument("--record", help="folder of a saved mod_dc record at the same level, in place of running it")
-    args = parser.parse_args(argv)
+    argparse.ArgumentParser(prog="python3 -m dewkay.model_bench").parse_args(argv)
     try:
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         sim = Simulator(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
         vdd = float(environment("SIGNOFF_VDD"))
         seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-        parameters, got = block_parameters(sim, vdd, seed or 1, residual=args.dc)
+        parameters, got = block_parameters(sim, vdd, seed or 1)
         lines = [f"{name} = {value:.6g}" for name, value in got.items()] + printed(parameters)
-        if args.dc:
-            level = float(environment("SIGNOFF_DCIN"))
-            measured = transistor_mean(sim, level, args.record)
-            modelled = model.dc_mean(parameters, level)
-            lines += [f"transistor_mean = {measured:.6g}", f"model_mean = {modelled:.6g}",
-                      f"dev_pct_fs = {100 * abs(2 * (modelled - measured)):.6g}"]
-        else:
-            result = model.tone_figures(parameters)
-            lines += [f"{name} = {value:.6g}" for name, value in result.items()]
+        result = model.tone_figures(parameters)
+        lines += [f"{name} = {value:.6g}" for name, value in result.items()]
     except (BenchError, ValueError, RuntimeError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     lines += [f"cpu_{name}_s = {seconds:.3g}" for name, seconds in sim.seconds.items()]
     lines.append(f"cpu_total_s = {time.process_time() + sim.spent:.3g}")
     print("\n".join(lines))
-    if not args.dc:
-        print("note: the nulling residual is left at 0 here, since a DC error does not enter the in-band figures; "
-              "model_dc simulates it")
+    print("note: the nulling residual is left at 0 here, since a DC error does not enter the in-band figures; "
+          "the mod_dc testbench simulates it at tt")
     print("note: noise1_uv and noise2_uv are .noise estimates about one operating point, added to the model as "
           "seeded white noise of the same in-band power")
     return 0

@@ -62,32 +62,24 @@ def spectrum(run_log, out, title):
 
 # DC TRANSFER
 
-def transfer(model_dc_folder, mod_dc_folder, out, title):
+def transfer(mod_dc_folder, out, title):
     levels = np.round(np.arange(-0.8, 0.81, 0.1), 2)
     sweep = [100 * (2 * model.dc_mean(model.TYPICAL, level, decisions=16384) - 1 - level) for level in levels]
     plt, fig, (axis,) = figure()
     axis.plot(levels, sweep, "-", label="model at tt, 16384 decisions a level")
-    points = []
-    for folder in sorted(pathlib.Path(model_dc_folder).glob("tt_dcin_*")):
-        got = printed_values(folder / "command.log")
-        if "transistor_mean" in got:
-            level = float(folder.name.split("dcin_")[1])
-            points.append((level, 100 * (2 * got["transistor_mean"] - 1 - level), 100 * (2 * got["model_mean"] - 1 - level)))
-    if points:
-        points = np.array(sorted(points))
-        axis.plot(points[:, 0], points[:, 1], "o", label="transistors, tt, 768 decisions (model_dc)")
-        axis.plot(points[:, 0], points[:, 2], "x", label="model, same record length (model_dc)")
-    for corner, marker in zip(CORNERS, ("s", "^", "v")):
-        corner_points = []
+    for corner, marker in zip(CORNERS, ("o", "^", "v")):
+        points = []
         for folder in sorted(pathlib.Path(mod_dc_folder).glob(f"{corner}_dcin_*")):
-            got = printed_values(folder / "post.log")
+            got = printed_values(folder / "command.log")
             if "bit_mean" in got:
                 level = float(folder.name.split("dcin_")[1])
-                corner_points.append((level, 100 * (2 * got["bit_mean"] - 1 - level)))
-        if corner_points and corner != "tt":
-            corner_points = np.array(sorted(corner_points))
-            axis.plot(corner_points[:, 0], corner_points[:, 1], marker, fillstyle="none",
-                      label=f"transistors, {corner} (mod_dc)")
+                points.append((level, 100 * (2 * got["bit_mean"] - 1 - level), 100 * (2 * got.get("model_mean", np.nan) - 1 - level)))
+        if points:
+            points = np.array(sorted(points))
+            axis.plot(points[:, 0], points[:, 1], marker, fillstyle="full" if corner == "tt" else "none",
+                      label=f"transistors, {corner}, 768 decisions (mod_dc)")
+            if corner == "tt":
+                axis.plot(points[:, 0], points[:, 2], "x", label="model, same record length (mod_dc)")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("DC input (FS)")
     axis.set_ylabel("bitstream mean error (% FS)")
@@ -151,7 +143,7 @@ def main(argv=None):
     spec, out = pathlib.Path(args.spec), pathlib.Path(args.out)
     spectrum(spec / "model" / args.worst / "command.log", out / "model_spectrum.png",
              f"model, {args.worst.replace('_', ' ')}, {args.run}")
-    transfer(spec / "model_dc", spec / "mod_dc", out / "dc_transfer.png", f"DC transfer, {args.run}")
+    transfer(spec / "mod_dc", out / "dc_transfer.png", f"DC transfer, {args.run}")
     loop_gain(args.int1_ac, out / "int1_loop_gain.png", "int1 op-amp gain with its integrator load, extracted int1 (int1_ac)")
     bitstream(spec / "mod_dc" / "tt_dcin_0.5", out / "bitstream.png",
               f"decisions and integrator outputs at tt, +0.5 FS, extracted int1 (mod_dc, {args.run})")

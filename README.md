@@ -61,7 +61,7 @@ Every row of the specification and of our own, at each corner with its source, i
 | int1 op-amp DC gain (dB), unity gain (MHz), phase margin (deg), int1_ac, extracted | 40, 300, 55 | 77.4, 619, 59.4 | 81.5, 356, 62.3 | 65.2, 926, 56.5 | met |
 | comparator decision at 5 mV (ns), comp_delay | at most 0.8 | | 0.672 | | met (row at ss_cold) |
 | model SNDR, -6 dBFS near 500 kHz, five draws (dB), model | at least 58 | 58.0 to 59.6 | 54.4 to 57.8 | 58.9 to 59.2 | missed at ss_cold, pending |
-| model against transistors at five DC levels (% FS), model_dc | at most 1.5 | 0.52 to 0.78 | | | see datasheet |
+| model against transistors at five DC levels (% FS), mod_dc | at most 1.5 | 0.52 to 0.78 | | | see datasheet |
 | decimator against the exact sinc3, failures, dec_bench | 0 | 0 | | | met |
 | decimator flow: DRC, antenna, setup and hold slack slow and fast (ns), dec_flow | 0, 0, at least 0 | 0, 0, 0.482, 0.391, 0.539, 0.135 | | | met |
 | captured word errors and margins about DCLK (ns), mod_dc, own rows | 0, at least 0.75 | 0, 1.24, 1.21 | 0, 1.24, 1.17 | 0, 1.25, 1.22 | met |
@@ -90,7 +90,7 @@ bash .ci/run                                               # the tests exactly a
 
 `make demo` simulates the top level at tt with a DC input of +0.25 FS and a 1.5625 MHz tone at half of full scale, prints the DC figures and writes build/demo/tone.png with the bitstream and both integrator outputs. `make test` (called by .ci/run) builds the tables and the loop report, runs pytest and then `signoff run` on every configuration in signoff/. `make gds` draws the first integrator into build/gds/int1.gds, and `make layout` also extracts it and writes build/netlist/int1.spice, Magic's extraction with the fingers of each device merged into one instance (doc/layout.md). `make layout-plot` redraws doc/plots/int1_layout.png. `make loop` prints the loop design with each corner's op-amp figures and its check at RC of 0.82, 1.00 and 1.20 of nominal.
 
-`make datasheet-plots RUN="..."` redraws the datasheet's plots from the last signoff run of signoff/dewkay.toml and an int1_ac run, and `python3 -m dewkay.datasheet VALUES --run "..."` writes the datasheet's rows table from that run's spec/values.csv. `make model-dc-sweep` prints the model's DC transfer at typical over a fine sweep.
+`make datasheet-plots RUN="..."` redraws the datasheet's plots from the last signoff run of signoff/dewkay.toml and an int1_ac run, and `python3 -m dewkay.datasheet VALUES --run "..."` writes the datasheet's rows table from that run's spec/values.csv. `make model-dc-sweep` prints the model's DC transfer at typical over a fine sweep. `make ci-time RUN="build/signoff/dewkay build/signoff/int1"` prints, from the folders of signoff runs, the minutes of one thread that each testbench took (from the first to the last file of each run folder) and each run's wall time.
 
 Two longer runs are kept outside CI. Their results are in the tables above and in doc/crossings.md:
 

@@ -111,7 +111,7 @@ Figures of the CI run of 2026-12-24 15:34 (clean clone, empty HOME). A range giv
 
 dewkay/model.py integrates the two RC integrators between decisions as a linear state-space system, with each op-amp as two poles fitted to its DC gain, unity gain and phase margin with its integrator load. int2 carries its Rz direct path. Each path has its own Rfb1 and its own charge widths for a one and a zero. Comparator k samples OUT2 at its measured clock lead before its window opens, which holds the half-slot delay and the phase skew, and decides with its own offset. A decision that comes later than its window opening leaves the path's previous bit on its resistors for that time, from the measured decision time and regeneration time constant. The input-referred noise of int1 and int2 from .noise is added as seeded white noise of the same in-band power. It is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model bench (`model`) simulates its blocks at the corner and mismatch draw of the run through the sign-off header and netlist, with the extracted int1: ota1 and ota2 in their integrators (AC and .noise), the four Rfb1 as int1 draws them with Rin and C1, the four comparators (offset on a slow ramp, decision time and regeneration at 5 mV about each offset), and clkgen for 62 ns loaded as in clkgen_windows (charge widths and clock leads of each path). It then runs 65536 decisions on a -6 dBFS tone at 506.5 kHz at four tone phases, and prints SNDR, SFDR, HD2, HD3 and every parameter it used. The nulling residual of int1 is a DC error, so the model bench leaves it at zero and model_dc simulates it (the int1 nulling run, 0.565 us).
+The model bench (`model`) simulates its blocks at the corner and mismatch draw of the run through the sign-off header and netlist, with the extracted int1: ota1 and ota2 in their integrators (AC and .noise), the four Rfb1 as int1 draws them with Rin and C1, the four comparators (offset on a slow ramp, decision time and regeneration at 5 mV about each offset), and clkgen for 62 ns loaded as in clkgen_windows (charge widths and clock leads of each path). It then runs 65536 decisions on a -6 dBFS tone at 506.5 kHz at four tone phases, and prints SNDR, SFDR, HD2, HD3 and every parameter it used. The nulling residual of int1 is a DC error, so the model bench leaves it at zero. The DC testbench (`mod_dc`) runs the transistor record at every corner, and at tt it also runs the model at the same level on block figures of its own decks, the nulling residual included, and prints dev_pct_fs beside the transistor figures. The model takes no figure from the record that it is compared with.
 
 At tt the model's DC transfer lies within 0.52 to 0.78% FS of the transistors at the five levels of model_agreement (CI run of 2026-12-24 15:34), and its bitstream mean is one or two counts of 768 lower than the transistors' at every level. Over the fifteen corners and draws of that run model_sndr reads 58.0 to 59.6 dB at tt, 54.4 to 57.8 dB at ss_cold and 58.9 to 59.2 dB at ff_hot. At ss_cold it misses 58 dB because the charge widths and Rfb1 of the four paths differ, and equal paths lift the worst draw by about 4 dB. One model run, block simulations included, takes 58 to 68 s of one thread.
 
