@@ -75,10 +75,10 @@ xwe2 e2 0 cparasitic c=8f
 xwe3 e3 0 cparasitic c=8f
 
 * CAPTURE FLIP-FLOPS ON THE COMPARATOR CLOCKS
-xcap0 vddc 0 c1 bit0 word0 wordb0 dff
-xcap1 vddc 0 c2 bit1 word1 wordb1 dff
-xcap2 vddc 0 c3 bit2 word2 wordb2 dff
-xcap3 vddc 0 c0 bit3 word3 wordb3 dff
+xcap0 vddc 0 c1 bit0 word0 wordb0 dff_light
+xcap1 vddc 0 c2 bit1 word1 wordb1 dff_light
+xcap2 vddc 0 c3 bit2 word2 wordb2 dff_light
+xcap3 vddc 0 c0 bit3 word3 wordb3 dff_light
 xwq0 word0 0 cparasitic c=10f
 xwq1 word1 0 cparasitic c=10f
 xwq2 word2 0 cparasitic c=10f

@@ -73,8 +73,16 @@ xmndk3 dki3 p3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 * CHOPPER DIVIDER, 25 MHZ
 * A two-stage Johnson counter on DCLK has all four of its states in one cycle, so it corrects itself
 * from any power-up state. Clocking it from DCLK keeps the phase lines equally loaded.
-xchopa VDD VSS DCLK chb2 CH CHB dff
-xchopb VDD VSS DCLK CH chq2 chb2 dff
+xchopa VDD VSS DCLK chb2 cha chab dff_light
+xchopb VDD VSS DCLK cha chq2 chb2 dff_light
+
+* CHOPPER DRIVERS
+* CH and CHB each switch about 190 fF of ota1 chopper gates and wiring in the extracted int1, more than
+* a window line. The divider stages stay light, and these inverters of the window flip-flop's output size drive the lines.
+xmpch CH chab VDD VDD sg13_lv_pmos w=14u l=0.13u ng=2 as=4.06p ad=2.03p ps=29.16u pd=14.58u
+xmnch CH chab VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xmpchb CHB cha VDD VDD sg13_lv_pmos w=14u l=0.13u ng=2 as=4.06p ad=2.03p ps=29.16u pd=14.58u
+xmnchb CHB cha VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 
 * HALF-SLOT LATCHES, OPEN WHILE CLK LOW
 * These gates sit on ckn and cki directly. Each latch holds a complementary pair, so its clock load does not change with state.

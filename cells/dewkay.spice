@@ -30,10 +30,10 @@ xcvn3 VN3 VSS cap_cmim w=10.8e-6 l=10.8e-6
 * CAPTURE FLIP-FLOPS
 * Flip-flop k takes BIT_k on N_k, the middle of window k, which is the next comparator's clock
 * C_(k+1). The word then holds one frame and changes half a slot either side of the DCLK edge.
-xcap0 VDD VSS C1 BIT0 WORD0 WORDB0 dff
-xcap1 VDD VSS C2 BIT1 WORD1 WORDB1 dff
-xcap2 VDD VSS C3 BIT2 WORD2 WORDB2 dff
-xcap3 VDD VSS C0 BIT3 WORD3 WORDB3 dff
+xcap0 VDD VSS C1 BIT0 WORD0 WORDB0 dff_light
+xcap1 VDD VSS C2 BIT1 WORD1 WORDB1 dff_light
+xcap2 VDD VSS C3 BIT2 WORD2 WORDB2 dff_light
+xcap3 VDD VSS C0 BIT3 WORD3 WORDB3 dff_light
 
 * REFERENCE DRIVERS
 xdrive0 VREFP VREFN VSS BIT0 D0 refdrv

@@ -11,7 +11,7 @@ import numpy as np
 from dewkay import kit, mod_dc_post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ("bias", "ota1", "ota2", "int1", "int2", "comparator", "refdrv", "dff", "clkgen", "dewkay")
+CELLS = ("bias", "ota1", "ota2", "int1", "int2", "comparator", "refdrv", "dff", "dff_light", "clkgen", "dewkay")
 
 
 def deck(bench, corner, params):

@@ -43,7 +43,8 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 | ota2, int2 | cells/ota2.spice, cells/int2.spice | yes | no | | | | int2_pm, int2_loop_pm, int2_headroom met |
 | comparator | cells/comparator.spice | yes | no | | | | comp_delay, comp_offset_sigma met |
 | reference driver | cells/refdrv.spice | yes | no | | | | through mod_dc |
-| flip-flop | cells/dff.spice | yes | no | | | | through clkgen_windows and mod_dc |
+| window and counter flip-flop | cells/dff.spice | yes | no | | | | through clkgen_windows and mod_dc |
+| capture and divider flip-flop | cells/dff_light.spice | yes | no | | | | through clkgen_windows and mod_dc |
 | clock generator | cells/clkgen.spice | yes | no | | | | window_spread, comparator_lead, chopper rows met; window_charge_balance pending |
 | modulator with capture flip-flops | cells/dewkay.spice | yes | no | | | int1 only | DC rows, power, decision_margin, capture rows met |
 | sinc3 decimator | rtl/dec_sinc3.sv | RTL | through the stock flow | zero routing DRC | | | dec_bench, dec_reset, dec_flow rows |

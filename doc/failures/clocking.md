@@ -88,3 +88,12 @@ window_mismatch runs the clock generator with both integrator loads and every pa
 | Rfb1 of path 0 against the mean of four (%) | 0.078 | 0.05 |
 
 To find what sets the width we shifted the threshold of one device of the path 0 window flip-flop by 10 mV, through a source in series with its gate, in nominal runs at tt. The W width error moved by 1.65 ps for the output NMOS (6u), 1.37 ps for the output PMOS (14u), 0.79 ps for the slave PMOS (1.5u), 0.73 ps for the master inverter PMOS (3u), 0.64 ps for its NMOS (1.5u) and 0.33 ps for the slave NMOS (1.5u). With the kit's threshold mismatch these six give about 1.1 ps, and the rest comes from the keepers, mobility and the width and length errors of the short devices. The clock inverters cancel, because both edges of a window follow the same clock edge. About four times the gate area in these devices would be needed for 1 ps, which was not tried. The Rfb1 units belong to int1 and would need about 2.4 times their area for 0.05%.
+
+## Capture and divider flip-flops
+
+The four capture flip-flops and the two chopper divider stages used the window flip-flop, whose local clock inverters, differential slave and 14u/6u outputs are there for the window lines. They now use dff_light, a static master-slave flip-flop of 18 transistors. CK drives one local inverter and both transmission gates directly, each latch holds its state with a weak keeper (0.15u at l=1u), and the outputs are 1u/0.5u for a 10 fF word line. These stages are clocked by C_k and DCLK, so a clock load that changes with the stored state moves no window edge. The window and counter flip-flops keep dff.
+
+CH and CHB are the heavier loads, not the lighter ones. Each switches about 190 fF of ota1 chopper gates and wiring in the extracted int1 (charge of one edge with both lines moving, scratch run at tt), more than a window line. The divider therefore drives them through two inverters in clkgen with the old 14u/6u output stage, and the next divider stage takes its D from the flip-flop output ahead of that driver.
+
+- The first cut had master gates of 0.3u and keepers of l=0.5u. In a scratch testbench of the cell alone at ss_cold (D from a comparator-sized driver, C_k-sized clock buffer), it lost every rising D that left its source 250 ps ahead of the clock source. With 0.5u gates and keepers of l=1u the nominal cell kept it, but one of 40 fixed-seed mismatch draws lost it again. In that draw the PMOS half of the master gate had lifted m to only about 0.77 V when the gate closed, and the keeper's NMOS pulled it back. Keepers of l=2u did not help, and a clocked master feedback (two devices more) gained about 50 ps.
+- Fix: the master gates are 1u with keepers of l=1u, and the slave gate's PMOS is 1u so that s rises about as fast as it falls. The same testbench then passed every one of 40 draws at ss_cold and 40 at ff_hot, with D leaving its source 300 ps ahead of the clock (about 260 ps at the pin) or 80 ps after it, and with CK held high and then low for 100 ns each while D toggled. The nominal cell at ss_cold lost a rising D 150 ps ahead at the source and kept it at 200 ps, and dff, whose master closes only after its two local clock inverters, kept it at 150 ps. This is well inside the loop's timing, since with a comparator lead of 1555 ps and a decision margin of -0.198 ns at ss_cold (CI run of 2026-12-24 15:34) the latest decision still came about 0.75 ns ahead of its capture edge.
