@@ -97,3 +97,19 @@ CH and CHB are the heavier loads, not the lighter ones. Each switches about 190 
 
 - The first cut had master gates of 0.3u and keepers of l=0.5u. In a scratch testbench of the cell alone at ss_cold (D from a comparator-sized driver, C_k-sized clock buffer), it lost every rising D that left its source 250 ps ahead of the clock source. With 0.5u gates and keepers of l=1u the nominal cell kept it, but one of 40 fixed-seed mismatch draws lost it again. In that draw the PMOS half of the master gate had lifted m to only about 0.77 V when the gate closed, and the keeper's NMOS pulled it back. Keepers of l=2u did not help, and a clocked master feedback (two devices more) gained about 50 ps.
 - Fix: the master gates are 1u with keepers of l=1u, and the slave gate's PMOS is 1u so that s rises about as fast as it falls. The same testbench then passed every one of 40 draws at ss_cold and 40 at ff_hot, with D leaving its source 300 ps ahead of the clock (about 260 ps at the pin) or 80 ps after it, and with CK held high and then low for 100 ns each while D toggled. The nominal cell at ss_cold lost a rising D 150 ps ahead at the source and kept it at 200 ps, and dff, whose master closes only after its two local clock inverters, kept it at 150 ps. This is well inside the loop's timing, since with a comparator lead of 1555 ps and a decision margin of -0.198 ns at ss_cold (CI run of 2026-12-24 15:34) the latest decision still came about 0.75 ns ahead of its capture edge.
+
+The clock generator rows did not move. These are `signoff sim signoff/dewkay.toml clkgen_windows --corner C` runs of 2026-12-25 (01:20 to 01:24 before the change, 02:15 to 02:32 after), with the extracted int1 and every other block as schematic:
+
+| figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| window_spread (ps) | 0.192 | 0.192 | 0.462 | 0.462 | 0.722 | 0.722 |
+| window_charge_balance (ps) | 9.90 | 10.11 | 22.60 | 22.51 | 15.48 | 15.58 |
+| comparator_lead (ps) | 1429.9 | 1429.2 | 1555.2 | 1554.2 | 1382.3 | 1381.8 |
+| chopper_period (ns) | 40.000 | 40.000 | 40.000 | 40.000 | 40.000 | 40.000 |
+| chopper_duty | 0.5016 | 0.5016 | 0.5027 | 0.5027 | 0.5010 | 0.5008 |
+| CH behind DCLK (ps) | 288 | 393 | 468 | 635 | 210 | 291 |
+| CHB rise against CH fall (ps) | -58 | -62 | -97 | -85 | -37 | -42 |
+
+CH now follows DCLK one stage later. int1_offset without mismatch read -0.084% FS before and -0.080% FS after at tt, and -0.666 and -0.670% FS at ff_hot (`--samples 0`, same day), so the new chopper edges leave the nulling path's offset where it was.
+
+The modulator record has 546 transistors instead of 578. mod_dc (extracted int1, other blocks as schematic) at tt and +0.5 FS read err_pct_fs 0.52 before and 0.26 after (bit_mean 0.7526 and 0.7513, one count of 768 apart), capture_setup 1.24 and 1.31 ns and capture_hold 1.21 and 1.13 ns, since the new flip-flop's clock to Q is shorter. Run side by side on the loaded machine (2026-12-25 03:05), the two records took 19.1 and 17.4 minutes of one thread (user time of `signoff sim`), and 18.5 and 16.5 minutes in earlier runs at different load. At ss_cold and +0.5 FS the new circuit read err_pct_fs 0.78 (bit_mean 0.7539), decision_margin 0.356 ns, no capture errors, capture_setup 1.35 ns and capture_hold 1.03 ns.
