@@ -14,7 +14,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECK_MINUTES = 10
 MOD_DC_MINUTES = 40
-OFFSET_START = 0.4e-6          # as int1_offset; under mismatch NUL still moves 0.4 to 0.7 mV a period at 0.3 us
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error|"
                    r"no such vector|measure.*failed", re.IGNORECASE | re.MULTILINE)
 
@@ -130,8 +129,7 @@ def block_parameters(sim, vdd, seed, residual=False):
         sim.run("model_offset", [])
         try:
             offset = int1_offset_post.analyse(mod_dc_post.read_table(sim.folder / "model_offset.txt"),
-                                              mod_dc_post.read_values(sim.folder / "model_offset.values"),
-                                              start=OFFSET_START)
+                                              mod_dc_post.read_values(sim.folder / "model_offset.values"))
         except mod_dc_post.ReadError as error:
             raise BenchError(f"model_offset: {error}") from None
         got["residual_pct_fs"] = float(offset["offset_pct_fs"])
