@@ -121,7 +121,7 @@ The nulling loop holds the average of S1 at VCM. An auxiliary pair senses S1 thr
 - Attempt 3: the filter capacitor now returns to INP, so SF follows VCM during the ramp, and NUL is shorted to G until about 80 ns after the bias starts. A long run (1.2 us, tt, no mismatch) settled at S1 = +0.19 mV and -0.15% FS after about 0.9 us. Two slow parts remain. OUT1 relaxes with Rf x C1 = 100 ns from 31 times the start-up offset, so int1_offset adds C1 times the change of v(S1) - v(OUT1) to the mean current through Rf, with C1 from a replica. The loop itself settled four times slower than its design, because the NUL capacitor returned to G, which is held only by 1/gm of the mirror diode, so the output current came back into the diode and cut the auxiliary gm.
 - Attempt 4: with the capacitor to VSS the loop settles within 0.3 us of the bias at tt (S1 within 0.1 mV of VCM by 0.3 us, NUL moving 0.035 mV a chopper period after 0.4 us). The power-on hold keeps the start-up transient off NUL, so the capacitor no longer needs to return to G. The remaining spread has two parts: the auxiliary stage's finite gain, which leaves up to 0.28 mV at S1 where a draw needs NUL far from G, and the charge-injection mismatch of the input chopper, which shows as a current into S1 (about 0.1% FS with S1 at VCM).
 - At ff_hot every draw settled (NUL moving at most 0.08 mV a period), but S1 stayed up to 0.93 mV above VCM with NUL 40 mV from its start. The auxiliary stage's DC gain is about 40 at 125 C, so the residual grows with the offset that a draw needs nulled. A second gain stage, or cascodes on the auxiliary mirror as well, is the next step.
-- Note that NUL moves about 0.36 mV a chopper period for each 0.1 mV of error at S1, so int1_offset fails a run whose NUL still moves more than 0.5 mV over any averaged period.
+- Note that NUL moves about 0.36 mV a chopper period for each 0.1 mV of error at S1, so the free-running int1_offset failed a run whose NUL still moved more than 0.5 mV over any averaged period. int1_offset now holds NUL (settled offset from two held points, below).
 
 ## Noise of the nulling loop, first sizes
 
@@ -163,3 +163,50 @@ Inside the loop bandwidth the average of S1 follows the auxiliary input, so the 
 ### Offset at ff_hot with the scaled loop (attempt 5)
 
 int1_offset with 5 draws at ff_hot (`signoff sim ... int1_offset --corner ff_hot --samples 5`) reads -0.98 to -0.12% FS (S1 0.07 to 0.95 mV above VCM), and 4 draws at tt read -0.25 to +0.06% FS, so scaling the loop did not change the residual. An operating point with 3 mV planted at ota1's pair shows the cause. At ff_hot the auxiliary cascodes are in triode (VDS 0.10 V against VDsat 0.20 V), because the auxiliary loads need a VSG of 0.65 V and G sits at 0.67 V, so the stage has a gain of about 48 against 133 at tt. Loads of 48u/1u or 64u/1u raise G to 0.85 to 0.88 V and the gain with it, but the nulling pair, whose gates are NUL and G, then leaves saturation and needs twice the NUL - G swing, so the residual at S1 grew (0.67 mV against 0.57 mV for 3 mV planted). A level shift between G, NUL and the nulling pair, or a nulling pair of the other type, is the next step. The row stays pending.
+
+## Settled offset from two held points
+
+The nulling loop settles with a time constant of about 60 ns at tt, so the first int1_offset ran from the supply ramp to 0.565 us and averaged the last whole chopper periods. That took about 2 minutes of one thread a draw, and the 35 draws of int1_offset and int1_offset_hot took 71 CPU minutes. int1_offset now measures the point the loop settles to without waiting for it.
+
+- The run starts from an operating point at full supply, so the bias is up and the power-on hold has let go at the start.
+- A source holds NUL through 500 ohm, and its current is the current the loop drives into NUL. Two operating points with the chopper held in each phase and NUL free give a first estimate of the settled NUL (the mean, because the auxiliary offset changes sign with the phase). Two more with NUL held 1 mV either side of it give the slope of the loop current.
+- The transient holds NUL at the estimate until the first chopper edge after 105 ns. NUL then moves as far beyond the settled point as the first hold was short of it, at least 1 mV, and is held for 100 ns. The deck lengthens a hold by half a period, at most twice, while its current still moves by more than 0.15 mV of NUL over half a period.
+- The post script takes the last whole period of each hold and the one half a period before it. It adds the current into the NUL capacitor (from a replica) to the probe's, and interpolates the DC error, NUL and S1 to zero loop current.
+
+The run prints no figure when the two holds do not bracket the zero, when a held current moves by more than 0.03% FS (through the measured slope) over half a period, when NUL moves by more than 0.1 mV over a used period, when the holds are less than 0.5 mV apart, or when a column or value is missing.
+
+Points met on the way:
+
+- In scratch runs at tt, draw 1, with fixed held values, a stiff hold (0 ohm) put the settled NUL 0.21 mV above the free loop's (611.46 against 611.25 mV, -0.353 against -0.381% FS). The clock kicks on the NUL capacitor move the settled point, and a stiff hold absorbs them. Holds through 250 ohm to 10 kohm read 611.24 to 611.28 mV, so 500 ohm is used.
+- Each new held value needs 80 to 100 ns, because SF follows S1 through the 2.5 kohm and 8 pF filter (20 ns). This sets the length of the run.
+- The clock generator's latches can rest between the rails at an operating point. At tt, draw 28, the window lines sat between the rails, OUT1 was at a rail and the DC estimate was 35 mV off. The windows and the chopper are forced through 1 ohm for the operating points, and the transient starts from .ic on the slave latches of the clock generator's flip-flops, with the windows shut and CH high.
+- With the window lines forced for the transient's operating point as well and let go at 1 ns, OUT1 started about 200 mV from its settled value at ff_hot, draw 1, and the held currents did not settle. Forcing a line does not set the latch behind it, which most likely opened a window when let go (the window lines were not saved in that run).
+- ngspice's linearize on a transient that was stopped early pads the record with zeros up to the planned stop time, so the record is written at the simulator's own time points.
+
+Both runs on the same seeds, extracted int1, `signoff sim signoff/dewkay.toml int1_offset -j 3` on 2026-12-25 (0.565 us run from 01:51, held-point run from 03:20), and without mismatch from a scratch configuration with a row that has no samples (`signoff sim ... int1_offset --samples 0 -j 2`, % FS):
+
+| draw | 0.565 us run | held points | difference |
+|---|---|---|---|
+| tt, no mismatch | -0.084 | -0.088 | -0.004 |
+| ff_hot, no mismatch | -0.666 | -0.669 | -0.003 |
+| tt, draw 15 | -0.490 | -0.520 | -0.030 |
+| tt, draw 28 | -0.517 | -0.510 | +0.008 |
+| tt, draw 14 | -0.499 | -0.472 | +0.026 |
+| tt, draw 29 | -0.411 | -0.398 | +0.012 |
+| tt, draw 1 | -0.381 | -0.383 | -0.003 |
+| tt, draw 27 | -0.370 | -0.382 | -0.012 |
+| ff_hot, draw 1 | -1.085 | -1.089 | -0.004 |
+| ff_hot, draw 2 | -0.674 | -0.683 | -0.009 |
+
+Over all 35 draws the two differ by 0.030% FS at most, 0.015 rms and -0.001 on average. The differences are about the scatter of single chopper periods in either run. The single periods of the 0.565 us run after 0.3 us spread over 0.03% FS in draw 15, 0.04 in draw 14 and 0.05 in draw 26, and the held-point figure rests on one period of each hold. At tt the worst draw is then draw 15 at -0.520% FS with three draws outside the row, against draw 28 at -0.517 with four outside, because draw 29 moves from -0.411 to -0.398. At ff_hot the worst is -1.089 against -1.085% FS, two draws outside in both.
+
+Time, in minutes of one thread:
+
+| run | 0.565 us run | held points |
+|---|---|---|
+| tt, draw 1, both decks run side by side | 1.71 | 0.87 |
+| 35 draws, `-j 3` | 71.0 (26.0 wall) | 29.3 (10.1 wall) |
+
+Most draws end at 206 ns, and the seven draws with lengthened holds end at 226 or 246 ns. The held-point run takes about half the time of the old one, not a quarter, because both holds must wait for SF. model_offset takes the same method at trtol 10 with a 300 ps largest step and read -0.384% FS at tt, draw 1, in 0.83 minutes, against 1.59 minutes for the 0.565 us deck with the same settings in a scratch run.
+
+The row still fails when what it guards breaks. In a scratch copy with xm1 narrowed from 128 to 120 um in both the schematic and the extracted netlist, int1_offset without mismatch at tt read +0.903% FS against -0.088.

@@ -77,7 +77,7 @@ The nine mod_dc runs at the corners with the scaled nulling loop (scratch `signo
 
 ## Nulling loop judged by single steps of NUL
 
-The first settling check in the mod_dc post script failed every run on the change of NUL over single chopper periods (0.5 mV, the limit that int1_offset uses with int1 alone). In the modulator NUL takes random steps of up to 1.1 mV from one period to the next at tt, with no trend, because the auxiliary path sees what is left of the shaped noise at S1 after its filter.
+The first settling check in the mod_dc post script failed every run on the change of NUL over single chopper periods (0.5 mV, the limit that the free-running int1_offset used with int1 alone). In the modulator NUL takes random steps of up to 1.1 mV from one period to the next at tt, with no trend, because the auxiliary path sees what is left of the shaped noise at S1 after its filter.
 
 - A second check compared the mean of NUL over the first and last eight chopper periods of the counted record, with 2 mV allowed. It passed at tt (0.2 mV), but at ss_cold and +0.5 FS a settled loop read 1.9 mV, because NUL wanders by about 2 mV within a few hundred ns there.
 - Fix: the post script compares the mean of v(S1) - VCM over the second half of the counted record, in whole chopper periods, with that over the first half, and fails the run above 0.2 mV (about 0.2% FS). Every run of the final circuit so far reads between -0.09 and +0.05 mV. The first merged ota1 read -0.40 to -0.49 mV at ss_cold, with NUL still moving by 3.4 to 4.8 mV, and is failed by the check.
