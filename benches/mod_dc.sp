@@ -31,11 +31,10 @@ save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VRE
 + xdut.xcmp0.op xdut.xcmp0.on xdut.xcmp1.op xdut.xcmp1.on
 + xdut.xcmp2.op xdut.xcmp2.on xdut.xcmp3.op xdut.xcmp3.on
 
-* trtol raised from 7 cuts the time points. Its check against reltol = 1e-4 is in the modulator notes.
-* With the extracted int1, trtol = 20 stopped at VCM at tt with a 100 ps and with a 50 ps largest step,
-* so the record runs at trtol = 10 with a 50 ps largest step.
+* trtol 20 and 40 shift the bitstream means by up to 3 counts and can land a step where Newton gives NaN (the stops at "VCM");
+* a 200 ps largest step only lengthens the steps between edges (modulator notes, steps at VCM traced).
 option trtol=10
-tran 20p 2.65u 0.38u 50p
+tran 20p 2.65u 0.38u 200p
 let vdd = v(vddref)[0]
 let dcin = v(dcinref)[0]
 

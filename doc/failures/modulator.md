@@ -148,3 +148,44 @@ With the four capture flip-flops on the comparator clocks and the decision lines
 
 - Cause: the flip-flops add a small load on each C_k and BIT_k line, and the records took other paths (the DC figures changed too, for example 1.82 to 1.56% FS at -0.5 FS). A late decision needs OUT2 within a few tens of uV of VCM at the start of evaluation, about 4e-4 per decision at ss_cold from the StrongARM's regeneration time (design review, finding 33), so one record of 768 decisions shows it or not by chance. This is inferred from the figures. The late decisions of this run were not traced in the waveforms.
 - Fix: none yet. The row is back on the pending list. The late-decision rate and a faster regeneration at ss_cold belong to the late-decision work (v_late).
+
+## Steps at VCM traced, and the mod_dc setting
+
+The record of the extracted int1 that stopped at 0.581 us (tt, +0.5 FS, trtol 20, 100 ps largest step) was of the circuit of 2026-12-24 08:15. On the present circuit (ota1 drawn with the straps of attempt 2, capture flip-flops) the same record ran to the end. Two others stopped: trtol 40 with a 200 ps largest step at tt and +0.5 FS at 0.756511 us, and trtol 20 with 100 ps at tt and -0.5 FS at 0.95896 us. Both stops repeat to the last digit, in batch ngspice and in libngspice. These are scratch copies of the sign-off deck, in build/scratch/vcm.
+
+- Trace. The record that stopped at 0.756511 us was rerun in libngspice with 'save all' over its last 10 ns and a sync callback that logs every step attempt. The accepted steps before the stop were 48, 51 and 53 ps. From 756.5109 ns, an attempt of 58.12 ps failed in Newton. Eleven more attempts from the same point followed, each an eighth of the one before (7.3 ps down to 2e-21 s, the least step), and all failed. The step does not shrink by truncation error. The whole collapse happens at one time point.
+- At that point comparator 0 is halfway through its decision: C0 at 1.035 V, tail at 0.026 V, on and op at 0.728 and 0.782 V, OUT2 at 0.5759 V, VN0 at 0.5675 V, VCM at 0.5977 V and i(vcmsource) at -46 uA. Nothing at VCM or in its networks is unusual.
+- After each failed attempt, ngspice's show gives NaN for the terminal voltages of 380 of the 382 PSP transistors, in all twelve attempts. With itl4 set to 1 for the first attempt alone, the NaN is already in its first Newton solution. From the same 756.5109 ns state, set from the callback, steps of 40, 57.5 and 58.6 ps converged, and so did 80 ps (rejected for truncation error, then 59.6 ps accepted), and each record ran past the point. The NaN needs a step between 57.5 and 58.6 ps, and of those only 58.12 ps was tried.
+- The record that stopped at 0.95896 us failed the same way. At 958.9595 ns comparator 1 is starting its evaluation: C1 at 0.71 V, tail at 0.149 V, on and op still at 1.205 and 1.209 V. An attempt of 29.8 ps gave NaN at 380 of 382 transistors, and eleven eighths followed.
+- Cause: the simulator's, in three parts.
+  1. One step length, at the start of or during a comparator evaluation, makes the first linear solve NaN. That the Jacobian is singular, or nearly so, at that one step is inferred from how narrow the band is. The likely place is where gm works against C/h in the regenerating latch and the flip-flops clocked with it. The matrix itself was not examined.
+  2. ngspice cannot back out of it. The OSDI devices (PSP103, and r3_cmc in rppd) are evaluated at the last iterate (CKTrhsOld), and after the failure that iterate holds NaN. The transient loop does not restore the last accepted solution before it retries, so every shorter attempt starts from NaN, down to the least step.
+  3. VCM is named because ngspice's convergence test reports the first failing node in node order. VCM is the first node that no source sets (vdd, vrefp, vrefn and vcmsrc come before it), and every node is NaN.
+
+  So the comparators' VCM networks, rppd, the chopper switches and VCM itself play no part. That is why ideal resistors, a transmission gate, rsil, rshunt and gmin moved the stops without curing them.
+- Mend: none in the circuit or the testbench. No device or node goes wrong before the NaN, and the NaN appears everywhere in one solve.
+- A stop needs a step in the evaluation window close to one of these singular steps. trtol sets the length of the steps there, not the largest step, because the edges hold them shorter than the largest step. At trtol 20 with 100 ps (the record at +0.5 FS), 6.0 steps a slot between 1.40 and 1.75 ns after a rising CLK edge were longer than 30 ps, and 1.9 a slot longer than 40 ps.
+- A breakpoint source (a PWL source into 1 kohm with corners every 50 ps from 1.40 to 1.70 ns of each slot) holds the steps there to 20 ps. With it, the record that had stopped at 0.756511 us (trtol 40, 200 ps) ran through. trtol 20 and 40 move the bitstream means by 2 to 3 counts with or without the source, however, so the source is not used.
+- Setting: mod_dc keeps trtol 10, and its largest step goes from 50 to 200 ps. Its means at tt are within one count of trtol 10 with 50 ps at all three levels, and within one count of reltol 1e-4 at -0.5 FS. Run side by side on a quiet machine (load about 2 on eight cores), the tt record at 0 FS took 14.7 minutes of CPU against 16.3 at 50 ps, 10% less.
+
+Records at tt, run three at a time. Until 05:00 other workers' runs shared the machine (load 3 to 8 on eight cores), so CPU minutes compare only within a row or between rows run at the same hours. The last rows ran on a quiet machine, three at a time (load about 2 to 3). trtol 15 gains nothing on trtol 10 at a 200 ps largest step. The count is the bitstream mean times 768. CPU is the user time from /usr/bin/time, in minutes of one thread.
+
+| setting | count at -0.5 / 0 / +0.5 FS | CPU (min) at -0.5 / 0 / +0.5 FS | ran through |
+|---|---|---|---|
+| trtol 10, 50 ps (before) | 191 / 385 / 578 | 20.5 / 20.0 / 19.4 | yes |
+| trtol 10, 49 ps (control) | 191 / - / - | 19.9 | yes |
+| reltol 1e-4, trtol at its default, 50 ps | 190 / - / - | 48.5 | yes |
+| trtol 10, 100 ps | 191 / 385 / 577 | 17.1 / 17.0 / 16.6 | yes |
+| trtol 10, 200 ps (chosen) | 190 / 385 / 577 | 14.8 / 14.5 / 15.2 | yes |
+| trtol 15, 200 ps (quiet machine) | 191 / 383 / 578 | 14.8 / 15.0 / 14.8 | yes |
+| trtol 20, 100 ps | stopped at 0.959 us / 384 / 575 | 5.9 to the stop / 14.2 / 14.2 | no |
+| trtol 20, 200 ps, breakpoint source | 192 / 383 / 575 | 15.5 / 14.7 / 14.8 | yes |
+| trtol 40, 100 ps | 194 / 386 / 577 | 10.4 / 11.4 / 12.0 | yes |
+| trtol 40, 200 ps | - / - / stopped at 0.757 us | 3.1 to the stop | no |
+| trtol 40, 200 ps, breakpoint source | 194 / 386 / 578 | 14.2 / 14.4 / 15.8 | yes |
+| side by side at 0 FS: trtol 10, 50 ps | - / 385 / - | 16.3 | yes |
+| side by side at 0 FS: trtol 10, 200 ps | - / 385 / - | 14.7 | yes |
+
+- The means follow trtol rather than the path a record takes. Both trtol 40 settings read 194 at -0.5 FS and 386 at 0 FS. The control with a 49 ps step read 191, like the 50 ps record, although 250 of its 768 decisions differ. The end state of int1 moves the count by less than one in every record (C1 times the change of OUT1 minus S1 over the counted windows, against the charge between a one and a zero). So the steps of 2 to 3 counts are a DC error of the coarser settings, not counting noise.
+- Chosen setting at the corners: the six records at trtol 10 and 200 ps ran through. ss_cold read 1.56, 1.04 and 0.52% FS at -0.5, 0 and +0.5 FS; ff_hot read 1.04, 0.52 and 0.26% FS. Those are within the 2% row and near the CI run of 15:34 (1.56, 1.30, 0.52 and 1.04, 0.78, 0.26). They took 15.2 to 16.4 minutes each, and trtol 10 with 100 ps also ran through at ss_cold at all three levels.
+- The ss_cold record at +0.5 FS read decision_margin -0.033 ns. That is one decision of path 2 at 1308.1 ns, with OUT2 within a few mV of VCM while comparator 2 evaluates. The next latest decision in that record had 0.45 ns in hand. This is the tail of late decisions already in the pending list (-0.198 ns in the CI run of 15:34 at trtol 10 and 50 ps). trtol 10 with 100 ps read +0.115 ns at the same corner and level. The remaining rows were met: decision_margin 0.24 to 1.08 ns elsewhere, captured words without error, and capture setup and hold of 1.16 ns or more against 0.75.
