@@ -73,9 +73,13 @@ ci-time:
 pytest:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
+# Eleven modulator records on eight cores leave most cores idle in their second wave, so signoff
+# runs more jobs than cores and the short testbenches fill the gaps.
+SIGNOFF_JOBS ?= 12
+
 signoff:
 	cat signoff/pending
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
 test: all pytest signoff
 
