@@ -1,10 +1,13 @@
-"""Minutes of one thread that each testbench of a signoff run took, and the run's wall time, from its folders."""
+"""Minutes that each testbench of a signoff run took, and the run's wall time, from its folders."""
 
 import argparse
+import math
 import pathlib
+import re
 import sys
 
 LOGS = ("run.log", "command.log")
+CPU = re.compile(r"^cpu_total_s = (.*)$", re.M)
 
 
 class TimeError(Exception):
@@ -12,11 +15,16 @@ class TimeError(Exception):
 
 
 def run_minutes(folder):
-    """Minutes from the first to the last file of one run folder, which holds one ngspice thread or command."""
+    """Minutes from the first to the last file of one run folder, and the CPU minutes its command printed.
+
+    A run holds one ngspice thread or command, so the span is its CPU time while it had a core to itself.
+    A command bench that prints cpu_total_s gives its own CPU time, None otherwise.
+    """
     files = [path for path in folder.iterdir() if path.is_file()]
     logs = [folder / name for name in LOGS if (folder / name).is_file()]
     if not logs:
         raise TimeError(f"{folder} has no run.log or command.log")
+    cpu = None
     for log in logs:
         try:
             text = log.read_text()
@@ -24,8 +32,16 @@ def run_minutes(folder):
             raise TimeError(f"{log} cannot be read: {error}") from None
         if not text.strip():
             raise TimeError(f"{log} is empty")
+        printed = CPU.findall(text)
+        if printed:
+            try:
+                cpu = float(printed[-1]) / 60
+            except ValueError:
+                raise TimeError(f"{log}: cannot read cpu_total_s = {printed[-1]}") from None
+            if not math.isfinite(cpu) or cpu < 0:
+                raise TimeError(f"{log}: cpu_total_s is {printed[-1]}")
     times = [path.stat().st_mtime for path in files]
-    return (max(times) - min(times)) / 60
+    return (max(times) - min(times)) / 60, cpu
 
 
 def bench_of(folder, top):
@@ -39,16 +55,18 @@ def bench_of(folder, top):
 
 
 def table(top):
-    """{bench: (runs, thread minutes, longest run)} and the wall minutes of the whole run folder."""
+    """{bench: (runs, span minutes, longest span, CPU minutes or None)} and the wall minutes of the run folder."""
     top = pathlib.Path(top)
     if not (top / ".signoff").is_file():
         raise TimeError(f"{top} is not a signoff run folder")
     benches = {}
     for cells in sorted(top.rglob("cells.spice")):
         folder = cells.parent
-        minutes = run_minutes(folder)
-        runs, total, longest = benches.get(bench_of(folder, top), (0, 0.0, 0.0))
-        benches[bench_of(folder, top)] = (runs + 1, total + minutes, max(longest, minutes))
+        span, cpu = run_minutes(folder)
+        name = bench_of(folder, top)
+        runs, total, longest, used = benches.get(name, (0, 0.0, 0.0, 0.0))
+        used = None if cpu is None or (runs and used is None) else used + cpu
+        benches[name] = (runs + 1, total + span, max(longest, span), used)
     if not benches:
         raise TimeError(f"{top} holds no bench runs")
     times = [path.stat().st_mtime for path in top.rglob("*") if path.is_file()]
@@ -57,11 +75,12 @@ def table(top):
 
 def report(top):
     benches, wall = table(top)
-    lines = [f"{top}", f"{'bench':<28}{'runs':>6}{'thread min':>12}{'longest':>10}"]
-    for name, (runs, total, longest) in sorted(benches.items(), key=lambda item: -item[1][1]):
-        lines.append(f"{name:<28}{runs:>6}{total:>12.1f}{longest:>10.1f}")
-    total = sum(minutes for _, minutes, _ in benches.values())
-    lines.append(f"{'all':<28}{sum(runs for runs, _, _ in benches.values()):>6}{total:>12.1f}")
+    lines = [f"{top}", f"{'bench':<28}{'runs':>6}{'span min':>10}{'longest':>10}{'cpu min':>10}"]
+    for name, (runs, total, longest, cpu) in sorted(benches.items(), key=lambda item: -item[1][1]):
+        used = f"{cpu:>10.1f}" if cpu is not None else f"{'-':>10}"
+        lines.append(f"{name:<28}{runs:>6}{total:>10.1f}{longest:>10.1f}{used}")
+    total = sum(span for _, span, _, _ in benches.values())
+    lines.append(f"{'all':<28}{sum(runs for runs, _, _, _ in benches.values()):>6}{total:>10.1f}")
     lines.append(f"wall minutes = {wall:.1f}")
     return "\n".join(lines)
 

@@ -189,3 +189,32 @@ Records at tt, run three at a time. Until 05:00 other workers' runs shared the m
 - The means follow trtol rather than the path a record takes. Both trtol 40 settings read 194 at -0.5 FS and 386 at 0 FS. The control with a 49 ps step read 191, like the 50 ps record, although 250 of its 768 decisions differ. The end state of int1 moves the count by less than one in every record (C1 times the change of OUT1 minus S1 over the counted windows, against the charge between a one and a zero). So the steps of 2 to 3 counts are a DC error of the coarser settings, not counting noise.
 - Chosen setting at the corners: the six records at trtol 10 and 200 ps ran through. ss_cold read 1.56, 1.04 and 0.52% FS at -0.5, 0 and +0.5 FS; ff_hot read 1.04, 0.52 and 0.26% FS. Those are within the 2% row and near the CI run of 15:34 (1.56, 1.30, 0.52 and 1.04, 0.78, 0.26). They took 15.2 to 16.4 minutes each, and trtol 10 with 100 ps also ran through at ss_cold at all three levels.
 - The ss_cold record at +0.5 FS read decision_margin -0.033 ns. That is one decision of path 2 at 1308.1 ns, with OUT2 within a few mV of VCM while comparator 2 evaluates. The next latest decision in that record had 0.45 ns in hand. This is the tail of late decisions already in the pending list (-0.198 ns in the CI run of 15:34 at trtol 10 and 50 ps). trtol 10 with 100 ps read +0.115 ns at the same corner and level. The remaining rows were met: decision_margin 0.24 to 1.08 ns elsewhere, captured words without error, and capture setup and hold of 1.16 ns or more against 0.75.
+
+## CI time with one record for each corner and level
+
+The review's run of 0953b65 took 59 minutes on eight cores with the machine to itself (400 minutes of one thread), and the CI run of 2026-12-24 15:34 took 71. Fourteen modulator records set it: nine mod_dc records at 19.9 minutes each and five model_dc records at 22.2, in two waves on the eight cores, with 35 int1_offset draws at 2.0 minutes and the planted faults 6 minutes after the rest.
+
+- One record for each corner and level. mod_dc is now a command bench (dewkay/mod_dc.py). It runs the record and its analysis at every corner, and at tt it also runs the model at the same level on block figures of its own decks and prints dev_pct_fs. The tt levels -0.5, 0 and +0.5 FS serve the DC rows and model_agreement alike, so CI runs 11 records in place of 14. The model's decks add 1.3 to 1.5 CPU minutes to each tt record.
+- Largest step of 200 ps at trtol 10 (steps at VCM traced, above). Side by side on a quiet machine, a tt record took 14.7 CPU minutes against 16.3 at 50 ps.
+- Light flip-flops for the four capture stages and the two chopper divider stages (clocking notes). Side by side, a tt record took 17.4 CPU minutes against 19.1, and the record holds 546 transistors against 578.
+- int1_offset from two held points of NUL (integrator notes). The 35 draws took 29.3 CPU minutes at `-j 3` against 71.0 for the 0.565 us run.
+- The record's start-up is unchanged, 0.72 us before the count.
+- signoff runs twelve jobs on the eight cores (Makefile, SIGNOFF_JOBS). With eight, the three records of the second wave would run beside short testbenches that finish early, and by an estimate from the CPU minutes most cores would sit idle in the last 15 minutes (not run). With twelve, the short testbenches fill those cores while the records run, and each planted fault gets four cores in place of two.
+
+`make ci-time RUN=...` reads the run folders. The span of a run is the time from its first to its last file, and a command bench that prints cpu_total_s also gives its CPU minutes. With twelve jobs on eight cores a span is up to 12/8 of the run's CPU time. The CI run of 2026-12-25 05:38 (`bash .ci/run` on a clean clone of 88cd459 with an empty HOME, the machine to itself) took 37.5 minutes in all, 33.1 of them in the spec check and 3.0 in the planted faults:
+
+| bench | runs | span (min) | longest span (min) | CPU (min) |
+|---|---|---|---|---|
+| mod_dc | 11 | 284.1 | 28.4 | 187.7 |
+| int1_offset | 35 | 42.1 | 1.7 | |
+| model | 15 | 20.8 | 1.6 | 13.3 |
+| clkgen_windows | 3 | 14.5 | 5.0 | |
+| faults/ota2_miller | 15 | 11.0 | 0.8 | 11.0 |
+| comp_offset | 30 | 7.9 | 0.4 | |
+| dec_flow | 1 | 3.6 | 3.6 | |
+| the rest | 24 | 0.4 | | |
+
+- The records' CPU minutes with the machine full were 15.1 to 16.5 at tt (the model included), 16.7 to 17.5 at ss_cold and 16.1 to 16.7 at ff_hot.
+- The DC figures are within one count of 768 of the CI run of 2026-12-24 15:34 at every level they share: 0.26, 0.26 and 0.26% FS at tt (0.26, 0.26 and 0.52 before), 1.56, 1.04 and 0.52 at ss_cold (1.56, 1.30, 0.52) and 0.78, 0.78 and 0.52 at ff_hot (1.04, 0.78, 0.26), at -0.5, 0 and +0.5 FS. model_agreement read 0.26 to 0.52% FS at the five levels (0.52 to 0.78 before).
+- decision_margin read -0.563 ns at ss_cold and +0.5 FS, the tail of late decisions that stands in the pending list.
+- Open. 37.5 minutes is within 40 but not the 30 aimed at. The records are about 16 CPU minutes each, and 30 minutes needs about 11.
