@@ -108,6 +108,19 @@ class Simulator:
 
 # BLOCK PARAMETERS
 
+# The model's nulling residual comes from the int1_offset deck itself, with the records' trtol and a longer largest step.
+OFFSET_CHANGES = {"int1_offset.": "model_offset.", "\ntran 10p 1u 0 100p\n": "\noption trtol=10\ntran 10p 1u 0 300p\n"}
+
+
+def offset_template():
+    text = (BENCHES / "int1_offset.sp").read_text()
+    for old, new in OFFSET_CHANGES.items():
+        if old not in text:
+            raise BenchError(f"int1_offset.sp no longer holds '{old.strip()}'")
+        text = text.replace(old, new)
+    return text
+
+
 def block_parameters(sim, vdd, seed, residual=False):
     """Every figure of the model from its block decks, and the parameters built from them.
 
@@ -125,7 +138,7 @@ def block_parameters(sim, vdd, seed, residual=False):
                                       for name in ("wn", "wp", "one", "zero", "lead")])
     got["residual_pct_fs"] = 0.0
     if residual:
-        sim.run("model_offset", [])
+        sim.run("model_offset", [], template=offset_template())
         try:
             offset = int1_offset_post.analyse(mod_dc_post.read_table(sim.folder / "model_offset.txt"),
                                               mod_dc_post.read_values(sim.folder / "model_offset.values"))

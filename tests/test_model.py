@@ -149,3 +149,13 @@ def test_bits_command_writes_frames(tmp_path):
     assert len(lines) == 512 and all(len(line) == 4 and set(line) <= {"0", "1"} for line in lines)
     ones = sum(line.count("1") for line in lines) / (4 * len(lines))
     assert ones == pytest.approx(0.75, abs=0.01)
+
+
+def test_offset_template_from_int1_offset(monkeypatch, tmp_path):
+    text = model_bench.offset_template()
+    assert "model_offset.txt" in text and "int1_offset." not in text
+    assert "option trtol=10\ntran 10p 1u 0 300p\n" in text
+    (tmp_path / "int1_offset.sp").write_text("int1_offset: title\ntran 10p 2u 0 100p\nwrdata int1_offset.txt s1\n.end\n")
+    monkeypatch.setattr(model_bench, "BENCHES", tmp_path)
+    with pytest.raises(model_bench.BenchError, match="tran 10p 1u 0 100p"):
+        model_bench.offset_template()

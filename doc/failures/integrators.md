@@ -207,6 +207,6 @@ Time, in minutes of one thread:
 | tt, draw 1, both decks run side by side | 1.71 | 0.87 |
 | 35 draws, `-j 3` | 71.0 (26.0 wall) | 29.3 (10.1 wall) |
 
-Most draws end at 206 ns, and the seven draws with lengthened holds end at 226 or 246 ns. The held-point run takes about half the time of the old one, not a quarter, because both holds must wait for SF. model_offset takes the same method at trtol 10 with a 300 ps largest step and read -0.384% FS at tt, draw 1, in 0.83 minutes, against 1.59 minutes for the 0.565 us deck with the same settings in a scratch run.
+Most draws end at 206 ns, and the seven draws with lengthened holds end at 226 or 246 ns. The held-point run takes about half the time of the old one, not a quarter, because both holds must wait for SF. model_offset is the int1_offset deck itself, which the model bench runs at trtol 10 with a 300 ps largest step and read -0.384% FS at tt, draw 1, in 0.83 minutes, against 1.59 minutes for the 0.565 us deck with the same settings in a scratch run.
 
 The row still fails when what it guards breaks. In a scratch copy with xm1 narrowed from 128 to 120 um in both the schematic and the extracted netlist, int1_offset without mismatch at tt read +0.903% FS against -0.088.
