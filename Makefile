@@ -8,7 +8,7 @@ OPAMPS := --opamps tt 77.4 619 39.0 892 \
           --opamps ff_hot 65.2 926 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables loop gds layout layout-plot demo tone tone-compare crossings model-dc-sweep datasheet-plots ci-time test pytest signoff clean
+.PHONY: all tables loop gds layout layout-plot demo tone tone-compare crossings int1-crossings model-dc-sweep datasheet-plots ci-time test pytest signoff clean
 
 all: tables loop layout
 
@@ -55,6 +55,10 @@ tone-compare:
 crossings:
 	mkdir -p build
 	signoff run crossings/dewkay_crossings.toml | tee build/crossings.txt
+
+# outside CI: ota1 with its integrator load at the twelve crossings of process, supply and temperature ends
+int1-crossings: layout
+	signoff run crossings/int1_crossings.toml -j $(SIGNOFF_JOBS) | tee build/int1_crossings.txt
 
 # outside CI: the model's DC transfer at typical over a fine sweep, for the datasheet
 model-dc-sweep:

@@ -1,6 +1,7 @@
-int1_ac: first integrator, loaded op-amp gain and return ratio at S1
+int1_ac: first integrator closed, the return ratio of its loop
 
 .include int1_held.spice
+xdut VDD 0 IB VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 CH CHB int1
 
 * BENCH ELEMENTS
 rbig S1 OUT1 100k $ DC path across C1 for the operating point
@@ -12,22 +13,12 @@ op
 let supply = -i(vdd) * 1e6
 echo "supply_ua = $&supply"
 
-* OP-AMP GAIN WITH ITS LOAD
-* VCM moves a little through its 50 ohm source, so S is taken against it.
+* FORWARD RATIO OF THE CLOSED INTEGRATOR
+* VCM moves a little through its source, so S1 is taken against it. The ratio holds C1's own current
+* from S1 into OUT1, so it is not the op-amp's gain (int1_open.sp has that), only the forward half
+* of the return ratio below.
 ac dec 40 1e3 1e10
 let a_gain = -v(out1) / (v(s1) - v(vcm))
-let a_db = db(a_gain)
-let a_ph = 180 / pi * cph(a_gain)
-meas ac a_low find a_db at=1e3
-meas ac a_ugb when a_db=0 cross=1
-meas ac a_phase find a_ph at=a_ugb
-let dc_gain = a_low
-let ugb = a_ugb / 1e6
-let pm_a = 180 + a_phase
-echo "dc_gain_db = $&dc_gain"
-echo "ugb_mhz = $&ugb"
-echo "pm_a_deg = $&pm_a"
-wrdata int1_ac_gain.txt a_db a_ph
 
 * RETURN RATIO FROM CURRENT AT OUT1
 alter @vin[acmag] = 0
@@ -40,9 +31,7 @@ meas ac t_ugb when t_db=0 cross=last
 meas ac t_phase find t_ph at=t_ugb
 let ugb_loop = t_ugb / 1e6
 let pm_t = 180 + t_phase
-let pm = ac1.pm_a + (pm_t - ac1.pm_a) * (pm_t lt ac1.pm_a)
 echo "pm_loop_deg = $&pm_t"
 echo "ugb_loop_mhz = $&ugb_loop"
-echo "pm_deg = $&pm"
 .endc
 .end

@@ -30,11 +30,12 @@ rwb3 HI WB3 50
 rch HI CH 50
 rchb LO CHB 50
 
-xdut VDD 0 IB VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 CH CHB int1
 
 * LOAD
 * OUT1 is loaded by Rin2 into the int2 virtual ground, modelled as the same two rppd units
-* to a VCM-level node of its own. On the shared VCM their current would move it through 50 ohm.
+* to a VCM-level node of its own, and by the top level's 10 fF of wire. On the shared VCM the
+* Rin2 current would move VCM through its source.
+xwout1 OUT1 0 cparasitic c=10f
 vcm2 VCM2S 0 {vdd/2}
 rcm2 VCM2S VCM2 50
 xrl1 OUT1 L1 0 rppd w=1e-6 l=38.65e-6 b=0

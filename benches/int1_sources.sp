@@ -1,6 +1,7 @@
 int1_sources: first integrator, saturation margins and noise by source (schematic)
 
 .include int1_held.spice
+xdut VDD 0 IB VCM VIN S1 OUT1 D0 D1 D2 D3 W0 W1 W2 W3 WB0 WB1 WB2 WB3 CH CHB int1
 
 * BENCH ELEMENTS
 rbig S1 OUT1 100k noisy=0 $ DC path across C1 for the operating point, silent so that only the IP's devices count
