@@ -32,7 +32,8 @@ save v(vddref) v(dcinref) i(vsupply) i(vrefp) i(vrefn) i(vreplica) VDD VREFP VRE
 + xdut.xcmp2.op xdut.xcmp2.on xdut.xcmp3.op xdut.xcmp3.on
 
 * trtol 20 and 40 shift the bitstream means by up to 3 counts and can land a step where Newton gives NaN (the stops at "VCM");
-* a 200 ps largest step only lengthens the steps between edges (modulator notes, steps at VCM traced).
+* a 200 ps largest step only lengthens the steps between edges (modulator notes, steps at VCM traced). A record that
+* still stops on such a step is run once more at 190 ps by dewkay/mod_dc.py, which prints largest_step_ps.
 option trtol=10
 tran 20p 2.65u 0.38u 200p
 let vdd = v(vddref)[0]

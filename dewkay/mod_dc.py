@@ -12,13 +12,41 @@ from dewkay.model_bench import BENCHES, ROOT, BenchError, environment
 
 RECORD_MINUTES = 40
 MODEL_CORNERS = ("tt",)        # the model's agreement is judged at typical
+# Largest steps of the record's tran, in ps. ngspice can stop at one step length that makes its first Newton
+# solve NaN and cannot back out of it (modulator notes, steps at VCM traced); a record that stops so runs
+# once more at the next step, which changes the step lengths it tries.
+TRAN_LINE = "\ntran 20p 2.65u 0.38u {}p\n"
+LARGEST_STEPS_PS = (200, 190)
+STOP = re.compile(r"timestep too small; time = (\S+),", re.IGNORECASE)
 
 
-def template():
-    """benches/mod_dc.sp with its includes made absolute, since the deck runs in the bench folder."""
+def template(largest_ps=LARGEST_STEPS_PS[0]):
+    """benches/mod_dc.sp with its includes made absolute, since the deck runs in the bench folder, and this
+    largest step."""
     text = (BENCHES / "mod_dc.sp").read_text()
     text = re.sub(r"(?im)^\.include\s+\.\./cells/dewkay\.spice\s*$", f'.include "{ROOT}/cells/dewkay.spice"', text)
-    return re.sub(r"(?im)^\.include\s+modulator\.spice\s*$", f'.include "{BENCHES}/modulator.spice"', text)
+    text = re.sub(r"(?im)^\.include\s+modulator\.spice\s*$", f'.include "{BENCHES}/modulator.spice"', text)
+    if TRAN_LINE.format(LARGEST_STEPS_PS[0]) not in text:
+        raise BenchError(f"mod_dc.sp no longer holds '{TRAN_LINE.format(LARGEST_STEPS_PS[0]).strip()}'")
+    return text.replace(TRAN_LINE.format(LARGEST_STEPS_PS[0]), TRAN_LINE.format(largest_ps))
+
+
+def run_record(sim, level):
+    """The record's deck at the first largest step, and at the next one if ngspice stopped on a step."""
+    stops = {}
+    for largest in LARGEST_STEPS_PS:
+        try:
+            got = sim.run("mod_dc", ["power_mw"], template=template(largest), params={"dcin": level},
+                          minutes=RECORD_MINUTES)
+            return got | {"largest_step_ps": largest}, stops
+        except BenchError:
+            log = (sim.folder / "mod_dc.log").read_text() if (sim.folder / "mod_dc.log").exists() else ""
+            stop = STOP.search(log)
+            if not stop or largest == LARGEST_STEPS_PS[-1]:
+                raise
+            (sim.folder / "mod_dc.log").rename(sim.folder / f"mod_dc_stopped_{largest}ps.log")
+            stops[largest] = float(stop.group(1))
+    raise BenchError("mod_dc: no largest step left")
 
 
 def record(sim, level, folder=None):
@@ -26,9 +54,11 @@ def record(sim, level, folder=None):
 
     folder names a saved record of the same level, which is read in place of running the deck.
     """
-    got = {}
+    got, stops = {}, {}
     if folder is None:
-        got = sim.run("mod_dc", ["power_mw"], template=template(), params={"dcin": level}, minutes=RECORD_MINUTES)
+        got, stops = run_record(sim, level)
+        for largest, time in stops.items():
+            got[f"stop_{largest}ps_us"] = time * 1e6
     folder = pathlib.Path(folder or sim.folder)
     try:
         values = mod_dc_post.read_values(folder / "mod_dc.values")
@@ -66,6 +96,10 @@ def main(argv=None):
     lines += [f"cpu_{name}_s = {seconds:.3g}" for name, seconds in sim.seconds.items()]
     lines.append(f"cpu_total_s = {time.process_time() + sim.spent:.3g}")
     print("\n".join(lines))
+    for name in figures:
+        if name.startswith("stop_"):
+            print(f"note: ngspice stopped this record with a time step too small at {figures[name]:.6g} us at the largest "
+                  f"step of {name.split('_')[1]}; the record was run again at {figures['largest_step_ps']:.0f} ps")
     if "dev_pct_fs" in figures:
         print("note: the model's block figures come from its own decks at this corner, none from the record")
         print("note: noise1_uv and noise2_uv are .noise estimates about one operating point, added to the model as "

@@ -190,6 +190,13 @@ Records at tt, run three at a time. Until 05:00 other workers' runs shared the m
 - Chosen setting at the corners: the six records at trtol 10 and 200 ps ran through. ss_cold read 1.56, 1.04 and 0.52% FS at -0.5, 0 and +0.5 FS; ff_hot read 1.04, 0.52 and 0.26% FS. Those are within the 2% row and near the CI run of 15:34 (1.56, 1.30, 0.52 and 1.04, 0.78, 0.26). They took 15.2 to 16.4 minutes each, and trtol 10 with 100 ps also ran through at ss_cold at all three levels.
 - The ss_cold record at +0.5 FS read decision_margin -0.033 ns. That is one decision of path 2 at 1308.1 ns, with OUT2 within a few mV of VCM while comparator 2 evaluates. The next latest decision in that record had 0.45 ns in hand. This is the tail of late decisions already in the pending list (-0.198 ns in the CI run of 15:34 at trtol 10 and 50 ps). trtol 10 with 100 ps read +0.115 ns at the same corner and level. The remaining rows were met: decision_margin 0.24 to 1.08 ns elsewhere, captured words without error, and capture setup and hold of 1.16 ns or more against 0.75.
 
+### A stop at trtol 10 after the Cc change
+
+With ota1's Cc at 0.80 pF (integrator notes, unity gain measured through C1), the ss_cold record at +0.5 FS stopped at 0.334764 us with the same signature, at trtol 10 and 200 ps (`signoff sim signoff/dewkay.toml mod_dc --corner ss_cold --at dcin=-0.5,0,0.5`, 2026-12-25). A scratch copy of that deck run to 0.45 us stopped at the same time to the last digit, and the same copy at 190 ps ran through. The records at -0.5 and 0 FS ran through.
+
+- Cause: as above, one step length that the new circuit's step sequence now tries.
+- What was changed: dewkay/mod_dc.py runs a record that stops with a time step too small once more at a 190 ps largest step. It prints largest_step_ps and the time of the stop (stop_200ps_us), with a note, and keeps the stopped log as mod_dc_stopped_200ps.log. Any other failure, or a stop at 190 ps, still fails the record. tests/test_mod_dc.py holds these cases with a stand-in simulator.
+
 ## CI time with one record for each corner and level
 
 The review's run of 0953b65 took 59 minutes on eight cores with the machine to itself (400 minutes of one thread), and the CI run of 2026-12-24 15:34 took 71. Fourteen modulator records set it: nine mod_dc records at 19.9 minutes each and five model_dc records at 22.2, in two waves on the eight cores, with 35 int1_offset draws at 2.0 minutes and the planted faults 6 minutes after the rest.
