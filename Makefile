@@ -1,11 +1,11 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-# Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, from int1_ac (extracted int1)
-# and int2_ac (schematic) with the bias cell's currents
-OPAMPS := --opamps tt 77.4 619 39.0 892 \
-          --opamps ss_cold 81.5 356 40.1 589 \
-          --opamps ff_hot 65.2 926 37.7 1215
+# Op-amp DC gain (dB) and unity gain (MHz) at each corner, ota1 then ota2, from int1_ac (extracted int1,
+# loop broken at ota1's input) and int2_ac (schematic) with the bias cell's currents
+OPAMPS := --opamps tt 77.4 550 39.0 892 \
+          --opamps ss_cold 81.6 334 40.1 589 \
+          --opamps ff_hot 65.2 790 37.7 1215
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables loop gds layout layout-plot demo tone tone-compare crossings int1-crossings model-dc-sweep datasheet-plots ci-time test pytest signoff clean

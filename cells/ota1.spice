@@ -28,14 +28,14 @@ xm3 X1 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u
 xm4 X2 X1 VDD VDD sg13_lv_pmos w=84u l=0.18u ng=14 as=13.92p ad=12.18p ps=100.6u pd=88.06u
 
 * OUTPUT STAGE
-* C1 feeds S1 straight to OUT, which gives A a zero near gm5/C1. The output current is set by the
-* phase margin of A at ff_hot, where the unity gain is about 2.4 times that at ss_cold.
+* The output current keeps the second pole, gm5 over OUT's load (C1 on to S1's network, Rin2 and wire),
+* far enough above the unity gain at ff_hot, about 2.4 times that at ss, 1.08 V, -40 C.
 xm5 OUT X2 VDD VDD sg13_lv_pmos w=260u l=0.13u ng=52 as=39.15p ad=37.7p ps=285.7u pd=275.1u $ gm 15.4 mS at tt, sized so that X2 sits at X1 with no input
 xm6 OUT NB VSS VSS sg13_lv_nmos w=246u l=0.5u ng=41 as=36.54p ad=36.54p ps=264.2u pd=264.2u $ 41 units of NB, 1.1 mA at tt
 
 * COMPENSATION
-xrc X2 CM VSS rppd w=4e-6 l=2.6e-6 b=0 $ its zero takes back the phase that the drawn wiring at X2, OUT and the cascode sources costs
-xcc CM OUT cap_cmim w=25e-6 l=25e-6 $ 0.94 pF
+xrc X2 CM VSS rppd w=4e-6 l=3.2e-6 b=0 $ its zero takes back the phase that the drawn wiring at X2, OUT and the cascode sources costs
+xcc CM OUT cap_cmim w=23e-6 l=23e-6 $ 0.80 pF: gm1/Cc, the unity gain with the loop broken at the input, is 334 MHz at ss, 1.08 V, -40 C
 
 * OFFSET NULLING
 * An auxiliary pair, chopped at its input and output by CH and CHB, integrates the filtered S1 - VCM

@@ -27,15 +27,16 @@ DC_SETTLE = 4096
 
 @dataclasses.dataclass
 class Parameters:
-    """Block figures of one corner and draw. The defaults are the model bench's at tt without mismatch
-    (extracted int1, schematic of the rest), which the bitstream files use."""
+    """Block figures of one corner and draw. The defaults, which the bitstream files use, are the model bench's
+    at tt without mismatch (extracted int1, schematic of the rest; `signoff sim ... model --corner tt --samples 0`
+    of 2026-12-25), and the nulling residual is model_offset's at tt from the landing of the capture flip-flops."""
 
     vdd: float = 1.2
 
     # op-amps with their integrator loads
     gain1_db: float = 77.39
-    ugb1_mhz: float = 618.6
-    pm1_deg: float = 59.43
+    ugb1_mhz: float = 819.1
+    pm1_deg: float = 51.86
     gain2_db: float = 38.97
     ugb2_mhz: float = 891.4
     pm2_deg: float = 65.26
@@ -51,9 +52,9 @@ class Parameters:
     cz: float = 0.09023e-12
 
     # windows: charge width of a one and of a zero, and the lead of the comparator clock on each path
-    one_ps: tuple = (2592.4, 2589.9, 2590.2, 2590.3)
-    zero_ps: tuple = (2577.5, 2574.8, 2576.2, 2575.7)
-    lead_ps: tuple = (1434.1, 1434.2, 1434.2, 1434.1)
+    one_ps: tuple = (2593.0, 2590.2, 2589.8, 2590.6)
+    zero_ps: tuple = (2577.7, 2575.1, 2576.3, 2575.8)
+    lead_ps: tuple = (1433.6, 1433.7, 1433.7, 1433.4)
 
     # comparators: offset, decision time at 5 mV and regeneration time constant
     offset_mv: tuple = (-0.063, -0.063, -0.063, -0.063)

@@ -89,12 +89,12 @@ def transfer(mod_dc_folder, out, title):
     fig.savefig(out, dpi=80)
 
 
-# INT1 LOOP GAIN
+# OTA1 GAIN WITH ITS INTEGRATOR LOAD
 
-def loop_gain(int1_ac_folder, out, title):
+def opamp_gain(int1_ac_folder, out, title):
     plt, fig, axes = figure(2, 2.6)
     for corner in CORNERS:
-        path = pathlib.Path(int1_ac_folder) / corner / "int1_ac_gain.txt"
+        path = pathlib.Path(int1_ac_folder) / corner / "int1_open_gain.txt"
         data = np.loadtxt(path)
         axes[0].semilogx(data[:, 0], data[:, 1], label=corner)
         axes[1].semilogx(data[:, 0], data[:, 3], label=corner)
@@ -144,7 +144,8 @@ def main(argv=None):
     spectrum(spec / "model" / args.worst / "command.log", out / "model_spectrum.png",
              f"model, {args.worst.replace('_', ' ')}, {args.run}")
     transfer(spec / "mod_dc", out / "dc_transfer.png", f"DC transfer, {args.run}")
-    loop_gain(args.int1_ac, out / "int1_loop_gain.png", "int1 op-amp gain with its integrator load, extracted int1 (int1_ac)")
+    opamp_gain(args.int1_ac, out / "int1_opamp_gain.png",
+               "ota1 gain with its integrator load, loop broken at its input, extracted int1 (int1_ac)")
     bitstream(spec / "mod_dc" / "tt_dcin_0.5", out / "bitstream.png",
               f"decisions and integrator outputs at tt, +0.5 FS, extracted int1 (mod_dc, {args.run})")
     return 0

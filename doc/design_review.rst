@@ -243,3 +243,8 @@ did, and the run or test that covers it. Figures are from the schematic, from th
        same record.
      - ``make tone`` at tt and ss_cold (README). The model's comparison with these records over
        ten tone phases has not been run and is on the pending list.
+   * - 28
+     - int1_ac read ota1's gain through C1's path from S1 to OUT1: 356 MHz at ss_cold, where ota1 gave 287 (extracted).
+     - moderate
+     - int1_ac breaks the loop at ota1's input; Cc 0.80 pF.
+     - int1_ugb and int1_pm; make int1-crossings.

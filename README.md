@@ -59,7 +59,7 @@ Every row of the specification and of our own, at each corner with its source, i
 | DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.26, 0.26, 0.26 | 1.56, 1.04, 0.52 | 0.78, 0.78, 0.52 | met |
 | DC error at typical (% FS), mod_dc | at most 1 | 0.26 worst | | | met |
 | power (mW), mod_dc | at most 6 | 4.02 to 4.11 | | | met (row at tt) |
-| int1 op-amp DC gain (dB), unity gain (MHz), phase margin (deg), int1_ac, extracted | 40, 300, 55 | 77.4, 619, 59.4 | 81.5, 356, 62.3 | 65.2, 926, 56.5 | met |
+| int1 op-amp DC gain (dB), unity gain (MHz), phase margin (deg), int1_ac with the loop broken at ota1's input, extracted | 40, 300, 55 | 77.4, 550, 72.3 | 81.6, 334, 72.3 | 65.2, 790, 70.8 | met |
 | comparator decision at 5 mV (ns), comp_delay | at most 0.8 | | 0.672 | | met (row at ss_cold) |
 | model SNDR, -6 dBFS near 500 kHz, five draws (dB), model | at least 58 | 57.4 to 59.2 | 54.5 to 57.7 | 58.5 to 59.2 | missed at tt and ss_cold, pending |
 | model against transistors at five DC levels (% FS), mod_dc | at most 1.5 | 0.26 to 0.52 | | | met |
@@ -96,6 +96,7 @@ bash .ci/run                                               # the tests exactly a
 Two longer runs are kept outside CI. Their results are in the tables above and in doc/crossings.md:
 
 - `make tone` runs 4096 decisions on a -6 dBFS tone at tt and ss_cold (about two hours of one thread each) and prints SNDR, SFDR, HD2 and HD3. `make tone-compare` then runs the model on the same tone over ten tone phases with the block figures of the schematic at both corners.
+- `make int1-crossings` draws and extracts int1 and runs `signoff run crossings/int1_crossings.toml`: int1_ac at the twelve crossings of tt, ss and ff with the supply and temperature ends, and at two with the passives swapped, on the extracted int1 (seconds).
 - `make crossings` runs `signoff run crossings/dewkay_crossings.toml`: the short benches and mod_dc at -0.5 FS at the crossings of supply, temperature and passives, mod_dc with a 100 ohm VCM source, the overload recovery, the DC rows over five mismatch draws and the window and Rfb1 mismatch over 30 draws.
 
 ## Documents
@@ -105,4 +106,4 @@ Two longer runs are kept outside CI. Their results are in the tables above and i
 - doc/design_review.rst keeps the review of the plan, with each failing case and what covers it.
 - doc/failures/ keeps each design failure met so far, with its cause and fix.
 - doc/sizing/ holds the generated device and delay tables.
-- doc/crossings.md keeps the results of `make crossings`.
+- doc/crossings.md keeps the results of `make crossings` and `make int1-crossings`.

@@ -15,9 +15,6 @@ The crossings put the process corner against the other end of the supply range, 
 
 | figure (row) | ss_cold_hv | ff_hot_lv | ff_hot_rc_slow | ss_cold_rc_fast |
 |---|---|---|---|---|
-| int1 DC gain (dB, at least 40) | 79.1 | 56.8 | 68.3 | 81.1 |
-| int1 unity gain (MHz, at least 300) | 427 | 643 | 605 | 450 |
-| int1 phase margin (deg, at least 55) | 64.2 | 57.5 | 63.7 | 56.8 |
 | ota1 least VDS - VDsat (mV) | 9.9 | -17.0 | 26.9 | 8.5 |
 | int2 phase margin (deg, at least 55) | 61.1 | 59.3 | 64.8 | 56.1 |
 | int2 unity gain of A (MHz) | 809 | 1001 | 983 | 757 |
@@ -28,7 +25,30 @@ The crossings put the process corner against the other end of the supply range, 
 | mean charge width (ps) | 2564 | 2580 | 2566 | 2602 |
 | comparator clock lead (ps, at least 1000) | 1428 | 1440 | 1390 | 1546 |
 
-Every specification row holds at the crossings. ota1 leaves saturation at ff, 1.08 V, 125 C (xmb5 17 mV out, as in the integrator notes), and its rows still hold there. The charge balance of a one against a zero misses at three of the four crossings, as it does at the corners.
+Every specification row holds at the crossings. ota1's own rows are in the next section, on the extracted int1. ota1 leaves saturation at ff, 1.08 V, 125 C (xmb5 17 mV out, as in the integrator notes), and its rows still hold there. The charge balance of a one against a zero misses at three of the four crossings, as it does at the corners.
+
+## ota1 at the crossings of process, supply and temperature
+
+int1_ac at the twelve crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 125 C, the passives following the process, and at two more with the passives swapped. `make int1-crossings` (`signoff run crossings/int1_crossings.toml`) on the extracted int1 with Cc 0.80 pF, run of 2026-12-25, ended SIGNOFF PASS. Gain, unity gain and margin are ota1's with the loop broken at its input; the loop margin is the return ratio's of the closed integrator; int1_pm is the lesser of the two margins.
+
+| process | supply (V) | temperature (C) | rppd, cap_cmim | DC gain (dB, at least 40) | unity gain (MHz, at least 300) | margin (deg) | loop margin (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | typical | 80.4 | 453 | 69.8 | 79.2 |
+| tt | 1.08 | 125 | typical | 59.5 | 496 | 72.5 | 79.9 |
+| tt | 1.32 | -40 | typical | 78.9 | 583 | 73.1 | 78.8 |
+| tt | 1.32 | 125 | typical | 68.6 | 623 | 74.8 | 78.8 |
+| ss | 1.08 | -40 | wcs | 81.6 | 334 | 72.3 | 82.1 |
+| ss | 1.08 | 125 | wcs | 62.6 | 385 | 75.1 | 81.5 |
+| ss | 1.32 | -40 | wcs | 81.3 | 459 | 76.1 | 80.6 |
+| ss | 1.32 | 125 | wcs | 71.6 | 494 | 77.9 | 80.4 |
+| ff | 1.08 | -40 | bcs | 79.3 | 613 | 66.2 | 76.5 |
+| ff | 1.08 | 125 | bcs | 56.6 | 640 | 69.1 | 78.4 |
+| ff | 1.32 | -40 | bcs | 76.7 | 748 | 69.4 | 77.2 |
+| ff | 1.32 | 125 | bcs | 65.2 | 790 | 70.8 | 77.4 |
+| ss | 1.08 | -40 | bcs | 81.4 | 455 | 64.6 | 79.9 |
+| ff | 1.32 | 125 | wcs | 68.6 | 615 | 80.2 | 80.1 |
+
+The least unity gain is at ss, 1.08 V, -40 C and the least margin at the same crossing with bcs passives, where cap_cmim and so Cc are smallest and gm1/Cc lies highest against the second pole.
 
 ## Modulator at -0.5 FS
 

@@ -32,18 +32,18 @@ The merge is needed for run time. With one device per finger int1 has 458 transi
 
 ## Results
 
-The op-amp rows and the DC rows are met on the extracted netlist at every corner. int1_offset is not (pending, doc/failures/layout.md). Schematic figures are from cells/ota1.spice as drawn (Rc 2.6 um) without estimated wire loads, `signoff sim signoff/dewkay.toml int1_ac --schematic`, run on 2026-12-24. Extracted figures are from the CI run of 2026-12-24 10:00 on a clean clone (merged view). The one-device-a-finger figures are from `signoff sim signoff/int1.toml int1_ac -D view=` on the first drawing of the output chopper rows, run on 2026-12-24. The DC errors on the schematic are those of the CI run of 2026-12-23 21:47 (schematic int1 with estimated wire loads and Rc 2 um). The noise figures are from `signoff sim signoff/dewkay.toml int1_noise` on the first drawing (extracted) and from the README of that landing (schematic).
+The op-amp rows and the DC rows are met on the extracted netlist at every corner. int1_offset is not (pending, doc/failures/layout.md). The op-amp rows are ota1's gain with the loop broken at its input (int1_ac); int1_pm is the lesser of that margin and the integrator loop's. The op-amp figures are from cells/ota1.spice as drawn (Cc 0.80 pF, Rc 3.2 um), run on 2026-12-25: schematic by `signoff sim signoff/int1.toml int1_ac --schematic`, extracted (merged view) by `signoff run signoff/int1.toml`, and one device a finger by `signoff sim signoff/int1.toml int1_ac -D view=`. The DC errors on the schematic are those of the CI run of 2026-12-23 21:47 (schematic int1 with estimated wire loads, Rc 2 um and Cc 0.94 pF), and those extracted of the CI run of 2026-12-24 10:00 (Cc 0.94 pF). The noise figures are from `signoff sim signoff/dewkay.toml int1_noise` on the first drawing (extracted) and from the README of that landing (schematic).
 
 | row (limit) | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| int1_dc_gain (at least 40 dB) | schematic | 77.1 | 81.0 | 65.4 |
-| | extracted | 77.4 | 81.5 | 65.2 |
-| int1_ugb (at least 300 MHz) | schematic | 589 | 338 | 896 |
-| | extracted | 619 | 356 | 926 |
-| | extracted, a device a finger | 533 | 316 | 780 |
-| int1_pm (at least 55 deg) | schematic | 63.6 | 66.0 | 60.8 |
-| | extracted | 59.4 | 62.3 | 56.5 |
-| | extracted, a device a finger | 58.2 | 60.5 | 55.8 |
+| int1_dc_gain (at least 40 dB) | schematic | 77.1 | 81.0 | 65.5 |
+| | extracted | 77.4 | 81.6 | 65.2 |
+| int1_ugb (at least 300 MHz) | schematic | 525 | 319 | 759 |
+| | extracted | 550 | 334 | 790 |
+| | extracted, a device a finger | 494 | 304 | 705 |
+| int1_pm (at least 55 deg) | schematic | 76.4 | 75.9 | 75.4 |
+| | extracted | 72.3 | 72.3 | 70.8 |
+| | extracted, a device a finger | 68.1 | 68.5 | 66.6 |
 | dc_every_corner at -0.5, 0, +0.5 FS (at most 2% FS) | schematic | 0.00, 0.26, 0.26 | 1.30, 0.78, 0.00 | 0.78, 0.52, 0.26 |
 | | extracted | 0.52, 0.00, 0.26 | 1.82, 0.78, 0.52 | 1.04, 0.78, 0.26 |
 | S1 minus VCM in mod_dc (mV) | schematic | -0.01 to 0.05 | -0.16 to -0.06 | 0.37 to 0.45 |

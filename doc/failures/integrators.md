@@ -210,3 +210,23 @@ Time, in minutes of one thread:
 Most draws end at 206 ns, and the seven draws with lengthened holds end at 226 or 246 ns. The held-point run takes about half the time of the old one, not a quarter, because both holds must wait for SF. model_offset is the int1_offset deck itself, which the model bench runs at trtol 10 with a 300 ps largest step and read -0.384% FS at tt, draw 1, in 0.83 minutes, against 1.59 minutes for the 0.565 us deck with the same settings in a scratch run.
 
 The row still fails when what it guards breaks. In a scratch copy with xm1 narrowed from 128 to 120 um in both the schematic and the extracted netlist, int1_offset without mismatch at tt read +0.903% FS against -0.088.
+
+## Unity gain measured through C1
+
+int1_ac took A as -v(OUT1)/(v(S1) - v(VCM)) inside the closed integrator. That ratio holds the current that C1 carries from S1 straight into OUT1, which is the integrator's feedback and not the op-amp, and it read 356 MHz at ss_cold where ota1 itself crossed unity at 287 MHz (extracted int1, row at least 300 MHz).
+
+- Cause: the first note above took the phase of that ratio for ota1's margin, so Cc was raised from 0.6 pF to 1.1 pF, later 0.94 pF, to hold a margin near 55 deg at ff_hot. With the loop broken at ota1's input (int1_ac as it is now) the margin was 73 deg at ss_cold, tt and ff_hot and 66.8 deg at its least over the crossings, so Cc was larger than ota1's own margin needs, and gm1/Cc fell short where gm1 is least (ss, 1.08 V, -40 C).
+- Fix: Cc 0.80 pF (23 um square) and Rc 3.2 um long, which puts the Rc zero back where it was against the smaller Cc. Sweep on the extracted int1, scratch copies of the int1_ac decks with Cc and Rc edited, 2026-12-25 (ss_cold unity gain in MHz, least margin in deg of pm_open_deg over ss_cold, ff_hot, ff at 1.08 V and -40 C, and ss_cold with bcs passives):
+
+| Cc side (um), Rc length (um) | ss_cold unity gain | least margin |
+|---|---|---|
+| 25, 2.6 (before) | 287 | 66.8 |
+| 23, 2.6 | 328 | 61.9 |
+| 23, 3.2 (kept) | 334 | 64.6 |
+| 22, 3.2 | 358 | 61.7 |
+| 22, 3.6 | 364 | 63.4 |
+| 21, 3.2 | 384 | 58.6 |
+
+- Drawn and extracted again (`make layout`, same area), `make int1-crossings` reads at least 334 MHz (ss, 1.08 V, -40 C) and a margin of at least 64.6 deg (ss, 1.08 V, -40 C, bcs passives) over the twelve crossings and the two with swapped passives (crossings notes). The old ratio's margin is no longer a row: at ff_hot it was 56.5 deg with the 0.94 pF Cc. With that Cc the new int1_ac failed int1_ugb at ss_cold (286.9 MHz), so the row can fail.
+- The listed misses on the new Cc, against the CI run of 2026-12-25 05:38 (signoff sim of each bench on 2026-12-25, extracted int1): int1_offset +0.489% FS worst of 30 draws at tt (+0.485), three outside as before; int1_offset_hot -1.255 (-1.260); window_charge_balance 10.2, 22.5 and 15.6 ps at tt, ss_cold and ff_hot (10.1, 22.5, 15.6); model_sndr 57.3 to 59.3 dB at tt, 54.4 to 57.6 at ss_cold and 58.5 to 59.3 at ff_hot (57.4 to 59.2, 54.5 to 57.7, 58.5 to 59.2); decision_margin at ss_cold -0.336, +0.266 and +0.103 ns at -0.5, 0 and +0.5 FS (+0.23, +0.25 and -0.563). The DC rows at ss_cold read 1.82, 1.04 and 0.52% FS (1.56, 1.04, 0.52), one count more at -0.5 FS.
+
