@@ -27,7 +27,7 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREFP, VREFN | supply | feedback reference rails, tied to VDD and VSS in the testbenches |
 | VCM | input | mid-supply reference, source impedance at most 100 ohm at DC |
-| VIN | input | signal, VCM +/- FS |
+| VIN | input | signal, VCM +/- FS, from at most 50 ohm (source resistance adds to Rin, 10 kohm, and lowers the gain; the ss_cold DC row at -0.5 FS fails from 100 ohm) |
 | CLK | input | 400 MHz clock |
 | BIT0..BIT3 | output | latched decision of path k, valid during window k |
 | WORD0..WORD3 | output | the four decisions of one frame, captured in the middle of each window, stable about the rising DCLK edge |

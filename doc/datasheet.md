@@ -26,7 +26,7 @@ The analog part is hand-written ngspice in cells/, with cells/dewkay.spice at th
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREFP, VREFN | supply | feedback reference rails, tied to VDD and VSS in the testbenches |
 | VCM | input | mid-supply reference, source impedance at most 100 ohm at DC |
-| VIN | input | signal, VCM +/- FS |
+| VIN | input | signal, VCM +/- FS, from at most 50 ohm (source resistance adds to Rin, 10 kohm, and lowers the gain; the ss_cold DC row at -0.5 FS fails from 100 ohm) |
 | CLK | input | 400 MHz clock |
 | BIT0..BIT3 | output | latched decision of path k, valid during window k |
 | WORD0..WORD3 | output | the four decisions of one frame, captured in the middle of each window, for the decimator |
@@ -42,6 +42,7 @@ The decimator's ports are in doc/decimator.md.
 | temperature | -40 to 125 C |
 | clock | 400 MHz, edges of 50 ps or less |
 | VCM | VDD/2 from at most 100 ohm at DC |
+| VIN | VCM +/- FS from at most 50 ohm (source resistance adds to Rin, 10 kohm, and lowers the gain; the ss_cold DC row at -0.5 FS fails from 100 ohm) |
 | full scale | VDD/4 about VCM |
 | corners judged | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), ff_hot (ff, 1.32 V, 125 C, bcs) |
 
