@@ -10,7 +10,7 @@ import time
 from dewkay import mod_dc_post, model, model_bench
 from dewkay.model_bench import BENCHES, ROOT, BenchError, environment
 
-RECORD_MINUTES = 40
+RECORD_MINUTES = 70          # wall time-out of one record; with twelve jobs on eight cores records ran past 40 in a CI run of 2026-12-25
 MODEL_CORNERS = ("tt",)        # the model's agreement is judged at typical
 # Largest steps of the record's tran, in ps. ngspice can stop at one step length that makes its first Newton
 # solve NaN and cannot back out of it (modulator notes, steps at VCM traced); a record that stops so runs
