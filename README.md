@@ -52,23 +52,23 @@ ota1 carries a chopper-stabilised offset-nulling path. A small auxiliary pair se
 
 ## Results
 
-Every row of the specification and of our own, at each corner with its source, is in the datasheet (doc/datasheet.md), from the CI run of 2026-12-25 05:38 (`bash .ci/run` on a clean clone with an empty HOME, 37.5 minutes on eight cores). int1 is its extracted layout (capacitance only, doc/layout.md) in every testbench that holds it, every other block is its schematic netlist with junction areas and estimated wire loads, and the model rows come from the behavioural model on block figures of the same corner and mismatch draw. The main figures of that run:
+Every row of the specification and of our own, at each corner with its source, is in the datasheet (doc/datasheet.md), from the CI run of 2026-12-25 15:57 (`bash .ci/run` on a clean clone with an empty HOME, 72.2 minutes on eight cores). int1 is its extracted layout (capacitance only, doc/layout.md) in every testbench that holds it, every other block is its schematic netlist with junction areas and estimated wire loads, and the model rows come from the behavioural model on block figures of the same corner and mismatch draw. The main figures of that run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.26, 0.26, 0.26 | 1.56, 1.04, 0.52 | 0.78, 0.78, 0.52 | met |
+| DC error at -0.5, 0, +0.5 FS (% FS), mod_dc | at most 2 | 0.26, 0.26, 0.26 | 1.82, 1.04, 0.52 | 1.30, 0.52, 0.52 | met |
 | DC error at typical (% FS), mod_dc | at most 1 | 0.26 worst | | | met |
-| power (mW), mod_dc | at most 6 | 4.02 to 4.11 | | | met (row at tt) |
+| power (mW), mod_dc | at most 6 | 4.03 to 4.10 | | | met (row at tt) |
 | int1 op-amp DC gain (dB), unity gain (MHz), phase margin (deg), int1_ac with the loop broken at ota1's input, extracted | 40, 300, 55 | 77.4, 550, 72.3 | 81.6, 334, 72.3 | 65.2, 790, 70.8 | met |
 | comparator decision at 5 mV (ns), comp_delay | at most 0.8 | | 0.672 | | met (row at ss_cold) |
-| model SNDR, -6 dBFS near 500 kHz, five draws (dB), model | at least 58 | 57.4 to 59.2 | 54.5 to 57.7 | 58.5 to 59.2 | missed at tt and ss_cold, pending |
-| model against transistors at five DC levels (% FS), mod_dc | at most 1.5 | 0.26 to 0.52 | | | met |
+| model SNDR, -6 dBFS near 500 kHz, five draws (dB), model | at least 58 | 57.3 to 59.3 | 54.4 to 57.6 | 58.5 to 59.3 | missed at tt and ss_cold, pending |
+| model against transistors at five DC levels (% FS), mod_dc | at most 1.5 | 0.26 to 0.78 | | | met |
 | decimator against the exact sinc3, failures, dec_bench | 0 | 0 | | | met |
 | decimator flow: DRC, antenna, setup and hold slack slow and fast (ns), dec_flow | 0, 0, at least 0 | 0, 0, 0.482, 0.391, 0.539, 0.135 | | | met |
 | captured word errors and margins about DCLK (ns), mod_dc, own rows | 0, at least 0.75 | 0, 1.31, 1.12 | 0, 1.35, 1.02 | 0, 1.30, 1.15 | met |
-| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.92 | -0.563 | 1.02 | missed at ss_cold, pending |
+| latest decision before its window (ns), mod_dc, own row | at least 0 | 0.81 | -0.336 | 0.99 | missed at ss_cold, pending |
 
-The drawn int1 is 45067 um2 (int1.area_um2) with 1981 fF of wiring (int1.wiring_fF). The DC rows count 768 bits, so one bit is 0.26% FS. int1_offset, int1_offset_hot, window_charge_balance, decision_margin, model_sndr, the noise of int1, the path weight mismatch, the simulator's stops at VCM at loose tolerances, signoff's netlist label, the CI time and the model's comparison with the transistor tone records stand in signoff/pending with their figures, and the notes under doc/failures/ keep what was tried.
+The drawn int1 is 45067 um2 (int1.area_um2) with 1986 fF of wiring (int1.wiring_fF). The DC rows count 768 bits, so one bit is 0.26% FS. int1_offset, int1_offset_hot, window_charge_balance, decision_margin, model_sndr, the noise of int1, the path weight mismatch, the simulator's stops at VCM at loose tolerances, signoff's netlist label, the CI time and the model's comparison with the transistor tone records stand in signoff/pending with their figures, and the notes under doc/failures/ keep what was tried.
 
 The decimator (doc/decimator.md) passes its bench, reset test and flow. The model (doc/datasheet.md, Behavioural model) misses 58 dB at ss_cold over mismatch and in one draw at tt, because the charge widths and Rfb1 of the four paths differ by more than the plan allowed. The tone records of the schematic loop (`make tone`, no device noise, 20 ps largest step) gave 56.2 dB at tt and 54.5 dB at ss_cold (run of 2026-12-24 18:55, with the capture flip-flops), against 58.6 and 53.1 dB before the capture flip-flops (runs of 2026-12-23). The model reads 6 to 8 dB more on the same tone, mostly because it leaves out the fast nulling loop (doc/datasheet.md, Model against the transistor tone records).
 

@@ -51,24 +51,24 @@ The decimator's ports are in doc/decimator.md.
 Every row of the specification and every row of our own, from `signoff run signoff/dewkay.toml`. The table below is written by `python3 -m dewkay.datasheet` from that run's spec/values.csv, and rows that stand in signoff/pending are listed there with their reasons.
 
 <!-- rows: written by python3 -m dewkay.datasheet -->
-Figures of the CI run of 2026-12-25 05:38 (`bash .ci/run` on a clean clone with an empty HOME, 37.5 minutes on eight cores). A range gives the least and greatest over the DC levels or mismatch draws, with their count.
+Figures of the CI run of 2026-12-25 15:57 (`bash .ci/run` on a clean clone with an empty HOME, 72.2 minutes on eight cores). A range gives the least and greatest over the DC levels or mismatch draws, with their count.
 
 | row | limit | unit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| dc_every_corner | at most 2 | % FS | 0.2604 to 0.2604 (3) | 0.5208 to 1.562 (3) | 0.5208 to 0.7812 (3) | extracted int1, schematic rest |
+| dc_every_corner | at most 2 | % FS | 0.2604 to 0.2604 (3) | 0.5208 to 1.823 (3) | 0.5208 to 1.302 (3) | extracted int1, schematic rest |
 | dc_typical | at most 1 | % FS | 0.2604 to 0.2604 (3) |  |  | extracted int1, schematic rest |
-| power | at most 6 | mW | 4.023 to 4.106 (3) |  |  | extracted int1, schematic rest |
-| int1_dc_gain | at least 40 | dB | 77.39 | 81.51 | 65.16 | extracted int1 |
-| int1_ugb | at least 300 | MHz | 618.6 | 355.6 | 925.8 | extracted int1 |
-| int1_pm | at least 55 | deg | 59.43 | 62.28 | 56.46 | extracted int1 |
+| power | at most 6 | mW | 4.031 to 4.104 (3) |  |  | extracted int1, schematic rest |
+| int1_dc_gain | at least 40 | dB | 77.45 | 81.58 | 65.21 | extracted int1 |
+| int1_ugb | at least 300 | MHz | 550 | 334.3 | 790.2 | extracted int1 |
+| int1_pm | at least 55 | deg | 72.3 | 72.35 | 70.84 | extracted int1 |
 | int2_pm | at least 55 | deg | 59.68 | 59.67 | 60.01 | schematic |
 | bias_startup | at most 300 | ns | 17.18 | 18.51 | 16.43 | schematic |
 | comp_delay | at most 0.8 | ns |  | 0.6718 |  | schematic |
 | comp_offset_sigma | at most 8 | mV | 4.48 |  |  | schematic |
-| model_sndr | at least 58 | dB | 57.43 to 59.17 (5) | 54.53 to 57.71 (5) | 58.48 to 59.17 (5) | model, block figures of the same corner and draw |
-| model_sndr_stretch (stretch) | at least 64 | dB | 57.43 to 59.17 (5) | 54.53 to 57.71 (5) | 58.48 to 59.17 (5) | model, block figures of the same corner and draw |
-| model_sfdr_stretch (stretch) | at least 70 | dB | 70.6 to 74.7 (5) | 67.74 to 71.38 (5) | 71.28 to 74.38 (5) | model, block figures of the same corner and draw |
-| model_agreement | at most 1.5 | % FS | 0.2604 to 0.5208 (5) |  |  | model against extracted int1 and schematic rest |
+| model_sndr | at least 58 | dB | 57.31 to 59.31 (5) | 54.4 to 57.58 (5) | 58.45 to 59.35 (5) | model, block figures of the same corner and draw |
+| model_sndr_stretch (stretch) | at least 64 | dB | 57.31 to 59.31 (5) | 54.4 to 57.58 (5) | 58.45 to 59.35 (5) | model, block figures of the same corner and draw |
+| model_sfdr_stretch (stretch) | at least 70 | dB | 69.48 to 74.15 (5) | 68.06 to 70.51 (5) | 72.76 to 74.03 (5) | model, block figures of the same corner and draw |
+| model_agreement | at most 1.5 | % FS | 0.2604 to 0.7812 (5) |  |  | model against extracted int1 and schematic rest |
 | dec_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | dec_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
 | dec_route_drc | at most 0 |  | 0 |  |  | OpenROAD flow |
@@ -77,18 +77,18 @@ Figures of the CI run of 2026-12-25 05:38 (`bash .ci/run` on a clean clone with 
 | dec_hold_slow | at least 0 | ns | 0.3911 |  |  | OpenROAD flow |
 | dec_setup_fast | at least 0 | ns | 0.539 |  |  | OpenROAD flow |
 | dec_hold_fast | at least 0 | ns | 0.1353 |  |  | OpenROAD flow |
-| window_spread | at most 2 | ps | 0.192 | 0.462 | 0.722 | schematic, extracted int1 as load |
-| window_charge_balance | at most 5 | ps | 10.11 | 22.51 | 15.58 | schematic, extracted int1 as load |
+| window_spread | at most 2 | ps | 0.192 | 0.458 | 0.718 | schematic, extracted int1 as load |
+| window_charge_balance | at most 5 | ps | 10.15 | 22.45 | 15.61 | schematic, extracted int1 as load |
 | comparator_lead | at least 1000 | ps | 1429 | 1554 | 1382 | schematic, extracted int1 as load |
 | chopper_period | at least 39.9, at most 40.1 | ns | 40 | 40 | 40 | schematic, extracted int1 as load |
 | chopper_duty | at least 0.49, at most 0.51 |  | 0.5016 | 0.5027 | 0.5008 | schematic, extracted int1 as load |
-| decision_margin | at least 0 | ns | 0.9167 to 0.9771 (3) | -0.563 to 0.2512 (3) | 1.023 to 1.079 (3) | extracted int1, schematic rest |
+| decision_margin | at least 0 | ns | 0.8135 to 1.023 (3) | -0.3357 to 0.2657 (3) | 0.9941 to 1.09 (3) | extracted int1, schematic rest |
 | capture_word | at most 0 |  | 0 to 0 (3) | 0 to 0 (3) | 0 to 0 (3) | extracted int1, schematic rest |
-| capture_setup | at least 0.75 | ns | 1.31 to 1.312 (3) | 1.349 to 1.352 (3) | 1.304 to 1.305 (3) | extracted int1, schematic rest |
-| capture_hold | at least 0.75 | ns | 1.125 to 1.125 (3) | 1.024 to 1.027 (3) | 1.153 to 1.153 (3) | extracted int1, schematic rest |
+| capture_setup | at least 0.75 | ns | 1.309 to 1.312 (3) | 1.349 to 1.353 (3) | 1.305 to 1.305 (3) | extracted int1, schematic rest |
+| capture_hold | at least 0.75 | ns | 1.125 to 1.125 (3) | 1.025 to 1.029 (3) | 1.153 to 1.153 (3) | extracted int1, schematic rest |
 | int2_loop_pm | at least 55 | deg | 59.68 | 59.67 | 60.01 | schematic |
-| int1_offset | at least -0.4, at most 0.4 | % FS | -0.4737 to 0.4852 (30) |  |  | extracted int1 |
-| int1_offset_hot | at least -0.4, at most 0.4 | % FS |  |  | -1.26 to 0.3183 (5) | extracted int1 |
+| int1_offset | at least -0.4, at most 0.4 | % FS | -0.4691 to 0.489 (30) |  |  | extracted int1 |
+| int1_offset_hot | at least -0.4, at most 0.4 | % FS |  |  | -1.255 to 0.3226 (5) | extracted int1 |
 | int2_headroom | at least 20 | mV | 101.4 | 39.39 | 138.3 | schematic |
 | model_ota2_fit | at least 55 | deg | 63.35 to 66.05 (5) | 63.17 to 65.72 (5) | 63.2 to 66.06 (5) | model, block figures of the same corner and draw |
 <!-- end of rows -->
@@ -114,7 +114,7 @@ dewkay/model.py integrates the two RC integrators between decisions as a linear 
 
 The model bench (`model`) simulates its blocks at the corner and mismatch draw of the run through the sign-off header and netlist, with the extracted int1: ota1 and ota2 in their integrators (AC and .noise), the four Rfb1 as int1 draws them with Rin and C1, the four comparators (offset on a slow ramp, decision time and regeneration at 5 mV about each offset), and clkgen for 62 ns loaded as in clkgen_windows (charge widths and clock leads of each path). It then runs 65536 decisions on a -6 dBFS tone at 506.5 kHz at four tone phases, and prints SNDR, SFDR, HD2, HD3 and every parameter it used. The nulling residual of int1 is a DC error, so the model bench leaves it at zero. The DC testbench (`mod_dc`) runs the transistor record at every corner, and at tt it also runs the model at the same level on block figures of its own decks, the nulling residual included, and prints dev_pct_fs beside the transistor figures. The model takes no figure from the record that it is compared with.
 
-At tt the model's DC transfer lies within 0.26 to 0.52% FS of the transistors at the five levels of model_agreement (CI run of 2026-12-25 05:38), and its bitstream mean is one or two counts of 768 lower than the transistors' at every level. Over the fifteen corners and draws of that run model_sndr reads 57.4 to 59.2 dB at tt, 54.5 to 57.7 dB at ss_cold and 58.5 to 59.2 dB at ff_hot. At ss_cold it misses 58 dB because the charge widths and Rfb1 of the four paths differ, and equal paths lifted the worst draw by about 4 dB in a scratch run of the CI run of 2026-12-24 15:34 (58.0 to 59.6, 54.4 to 57.8 and 58.9 to 59.2 dB then). The light capture flip-flops changed the netlist and, most likely, which device takes which fixed-seed draw, so tt draw 1 now reads 57.4 dB. One model run, block simulations included, took 49 to 55 s of CPU in that run.
+At tt the model's DC transfer lies within 0.26 to 0.78% FS of the transistors at the five levels of model_agreement (CI run of 2026-12-25 15:57), and its bitstream mean is one to three counts of 768 lower than the transistors' at every level. Over the fifteen corners and draws of that run model_sndr reads 57.3 to 59.3 dB at tt, 54.4 to 57.6 dB at ss_cold and 58.5 to 59.3 dB at ff_hot. At ss_cold it misses 58 dB because the charge widths and Rfb1 of the four paths differ, and equal paths lifted the worst draw by about 4 dB in a scratch run of the CI run of 2026-12-24 15:34 (58.0 to 59.6, 54.4 to 57.8 and 58.9 to 59.2 dB then). tt draw 1 reads 57.3 dB. One model run, block simulations included, took 72 to 90 s of CPU in that run.
 
 ### Model against the transistor tone records
 
@@ -130,13 +130,13 @@ The model does not agree with the transistors. Its harmonics are 8 to 12 dB lowe
 
 ## Plots
 
-The plots are made by `make datasheet-plots RUN="..."` (dewkay/plots.py) from the folders of a signoff run, and each title names its source. Those below come from the CI run of 2026-12-25 05:38, except the int1 gain, which comes from `signoff sim` of int1_ac at the three corners on the same circuit (its rows read the same figures as that CI run).
+The plots are made by `make datasheet-plots RUN="..."` (dewkay/plots.py) from the folders of a signoff run, and each title names its source. Those below come from the CI run of 2026-12-25 15:57, the ota1 gain from its int1_ac folders.
 
 ![Model output spectrum at the worst corner and draw](plots/model_spectrum.png)
 
 ![DC transfer of the model against the transistors](plots/dc_transfer.png)
 
-![int1 op-amp gain with its integrator load, extracted](plots/int1_loop_gain.png)
+![ota1 gain with its integrator load, loop broken at its input, extracted](plots/int1_opamp_gain.png)
 
 ![Decisions and both integrator outputs](plots/bitstream.png)
 

@@ -53,4 +53,4 @@ The op-amp rows and the DC rows are met on the extracted netlist at every corner
 | int1_noise, 10 kHz to 3.125 MHz at VIN (uV, .noise estimate) | schematic | 84.9 | 92.7 | 86.3 |
 | | extracted | 84.8 | 92.4 | 86.0 |
 
-The drawn wiring adds 1981 fF in all (int1.wiring_fF), 110 fF of it on X2 and 198 fF on OUT1, and it cost about 4 deg of phase margin before Rc was lengthened (doc/failures/layout.md).
+The drawn wiring adds 1986 fF in all (int1.wiring_fF), 110 fF of it on X2 and 182 fF on OUT1, and it cost about 4 deg of phase margin before Rc was lengthened (doc/failures/layout.md).

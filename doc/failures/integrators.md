@@ -229,4 +229,5 @@ int1_ac took A as -v(OUT1)/(v(S1) - v(VCM)) inside the closed integrator. That r
 
 - Drawn and extracted again (`make layout`, same area), `make int1-crossings` reads at least 334 MHz (ss, 1.08 V, -40 C) and a margin of at least 64.6 deg (ss, 1.08 V, -40 C, bcs passives) over the twelve crossings and the two with swapped passives (crossings notes). The old ratio's margin is no longer a row: at ff_hot it was 56.5 deg with the 0.94 pF Cc. With that Cc the new int1_ac failed int1_ugb at ss_cold (286.9 MHz), so the row can fail.
 - The listed misses on the new Cc, against the CI run of 2026-12-25 05:38 (signoff sim of each bench on 2026-12-25, extracted int1): int1_offset +0.489% FS worst of 30 draws at tt (+0.485), three outside as before; int1_offset_hot -1.255 (-1.260); window_charge_balance 10.2, 22.5 and 15.6 ps at tt, ss_cold and ff_hot (10.1, 22.5, 15.6); model_sndr 57.3 to 59.3 dB at tt, 54.4 to 57.6 at ss_cold and 58.5 to 59.3 at ff_hot (57.4 to 59.2, 54.5 to 57.7, 58.5 to 59.2); decision_margin at ss_cold -0.336, +0.266 and +0.103 ns at -0.5, 0 and +0.5 FS (+0.23, +0.25 and -0.563). The DC rows at ss_cold read 1.82, 1.04 and 0.52% FS (1.56, 1.04, 0.52), one count more at -0.5 FS.
+- The CI run of 2026-12-25 15:57 (clean clone of d66a428) read the same figures for these rows, and 0.26, 0.26 and 0.26% FS at tt and 1.30, 0.52 and 0.52 at ff_hot (0.78, 0.78, 0.52 before), two counts more at ff_hot and -0.5 FS; int1_ac read 77.4 dB, 550 MHz and 72.3 deg at tt, 81.6, 334 and 72.3 at ss_cold, and 65.2, 790 and 70.8 at ff_hot.
 

@@ -225,3 +225,21 @@ The review's run of 0953b65 took 59 minutes on eight cores with the machine to i
 - The DC figures are within one count of 768 of the CI run of 2026-12-24 15:34 at every level they share: 0.26, 0.26 and 0.26% FS at tt (0.26, 0.26 and 0.52 before), 1.56, 1.04 and 0.52 at ss_cold (1.56, 1.30, 0.52) and 0.78, 0.78 and 0.52 at ff_hot (1.04, 0.78, 0.26), at -0.5, 0 and +0.5 FS. model_agreement read 0.26 to 0.52% FS at the five levels (0.52 to 0.78 before).
 - decision_margin read -0.563 ns at ss_cold and +0.5 FS, the tail of late decisions that stands in the pending list.
 - Open. 37.5 minutes is within 40 but not the 30 aimed at. The records are about 16 CPU minutes each, and 30 minutes needs about 11.
+
+### A slower machine and the record time-out
+
+The CI run of 2026-12-25 14:50 (clean clone of e6a9250, ota1's Cc at 0.80 pF) failed on time-outs alone: every record of the first wave ran past the 40 minutes that dewkay/mod_dc.py allowed one record. The next, of 2026-12-25 15:57 (clean clone of d66a428, 70 minutes a record and 110 for the bench), passed in 72.2 minutes with the machine to itself:
+
+| bench | runs | span (min) | longest span (min) | CPU (min) |
+|---|---|---|---|---|
+| mod_dc | 11 | 528.2 | 52.1 | 352.2 |
+| int1_offset | 35 | 99.5 | 3.5 | |
+| model | 15 | 29.5 | 2.4 | 20.0 |
+| clkgen_windows | 3 | 29.4 | 10.0 | |
+| faults/ota2_miller | 15 | 21.6 | 1.6 | 21.6 |
+| comp_offset | 30 | 13.7 | 0.6 | |
+| dec_flow | 1 | 4.8 | 4.8 | |
+| the rest | 16 | 1.0 | | |
+
+- Cause: the machine. The records took 29 to 35 CPU minutes against 15.1 to 17.5 in the run of 05:38. A tt record at 0 FS run to 1.0 us, side by side on that machine, took 9.0 CPU minutes with Cc 0.80 pF and 9.4 with 0.94 pF, so the circuit change did not lengthen them. The ss_cold record at +0.5 FS stopped at 0.334764 us at 200 ps and ran again at 190 ps (above).
+- Open. A run on a machine like this one takes about 72 minutes, within the two hours of CI but not the 30 aimed at (pending ci_time).
