@@ -26,9 +26,7 @@ def template(largest_ps=LARGEST_STEPS_PS[0]):
     text = (BENCHES / "mod_dc.sp").read_text()
     text = re.sub(r"(?im)^\.include\s+\.\./cells/dewkay\.spice\s*$", f'.include "{ROOT}/cells/dewkay.spice"', text)
     text = re.sub(r"(?im)^\.include\s+modulator\.spice\s*$", f'.include "{BENCHES}/modulator.spice"', text)
-    if TRAN_LINE.format(LARGEST_STEPS_PS[0]) not in text:
-        raise BenchError(f"mod_dc.sp no longer holds '{TRAN_LINE.format(LARGEST_STEPS_PS[0]).strip()}'")
-    return text.replace(TRAN_LINE.format(LARGEST_STEPS_PS[0]), TRAN_LINE.format(largest_ps))
+    return model_bench.changed(text, {TRAN_LINE.format(LARGEST_STEPS_PS[0]): TRAN_LINE.format(largest_ps)}, "mod_dc.sp")
 
 
 def run_record(sim, level):

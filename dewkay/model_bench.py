@@ -112,13 +112,17 @@ class Simulator:
 OFFSET_CHANGES = {"int1_offset.": "model_offset.", "\ntran 10p 1u 0 100p\n": "\noption trtol=10\ntran 10p 1u 0 300p\n"}
 
 
-def offset_template():
-    text = (BENCHES / "int1_offset.sp").read_text()
-    for old, new in OFFSET_CHANGES.items():
+def changed(text, changes, deck):
+    """text with each old string of changes replaced by its new one; an old string that is missing fails."""
+    for old, new in changes.items():
         if old not in text:
-            raise BenchError(f"int1_offset.sp no longer holds '{old.strip()}'")
+            raise BenchError(f"{deck} no longer holds '{old.strip()}'")
         text = text.replace(old, new)
     return text
+
+
+def offset_template():
+    return changed((BENCHES / "int1_offset.sp").read_text(), OFFSET_CHANGES, "int1_offset.sp")
 
 
 def block_parameters(sim, vdd, seed, residual=False):
